@@ -6,8 +6,8 @@
 .include netlist/bias.spice
 
 * Regulator, trim DAC and bias
-xagc XG XD VNG VA IAGC VDD 0 agc
-xdac VNG VA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 trim_dac
+xagc XG XD VNG VA VD2 IAGC VDD 0 agc
+xdac VA VD2 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 trim_dac
 xbias IBIAS IRB IAGC ICLK IDET VDD 0 bias
 vsup VDD 0 {vdd}
 ibias IBIAS 0 20n
@@ -30,25 +30,32 @@ vxg xgs 0 dc {xgdc} sin({xgdc} {amp} 107.874k)
 rxg xgs XG 10k
 vxd XD 0 0.75
 
-* Thermal voltage and ln K_eff as bench nodes, for the law check
+* Probe current into the filter's input, zero at DC
+iprobe 0 VD2 dc 0 ac 1n
+
+* Thermal voltage as a bench node
 but ut 0 v = 8.617e-5*(temper+273.15)
-vlnk lnkeff 0 {ln((62-code)/16)}
 
 
 .option method=trap
 .option num_threads=1
 
 .control
-save i(vxd) v(va) v(xagc.t1g) v(vng) v(xagc.vs2) v(vdd) v(ut) v(lnkeff)
+save i(vxd) v(va) v(xagc.t1g) v(vng) v(vd2) v(xagc.vs2) v(vdd) v(ut)
 
-* Start-up current with the gate quiet
+* Start-up current with the gate quiet, and the drop across R in units of UT
 op
 let iout0_ua = i(vxd) * 1e6
-let ireg_r_over_ut = (v(vdd) - v(xagc.vs2)) / v(ut)
-let ln_keff = v(lnkeff)
+let dv_over_ut = (v(vdd) - v(xagc.vs2)) / v(ut)
 print iout0_ua
-print ireg_r_over_ut
-print ln_keff
+print dv_over_ut
+
+* Filter time constant from the pole between VD2 and VNG
+ac dec 50 10 100k
+let filter_gain = mag(v(vng) / v(vd2))
+meas ac f_filter when filter_gain=0.7071 fall=1
+let tau_f_ms = 1000 / (2 * pi * f_filter)
+print tau_f_ms
 
 * Regulated current and R1's DC error with 80 mV on the gate
 alterparam amp = 80m

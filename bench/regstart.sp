@@ -12,9 +12,9 @@
 * is left out: it is off during start-up, and its all-zero operating point does not converge at ss.
 xbias IBIAS IRB IAGC ICLK IDET VDD 0 bias
 xcore XG XD IRB VDD 0 pierce_core
-xagc XG XDREG VNG VA IAGC VDD 0 agc
+xagc XG XDREG VNG VA VD2 IAGC VDD 0 agc
 vmeas XDREG XD 0
-xdac VNG VA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 trim_dac
+xdac VA VD2 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 trim_dac
 xclk XG CLK ICLK VDD 0 clk_sq
 xres XG XD resonator cp={cp} istart=0
 

@@ -1,91 +1,110 @@
 * Vittoz amplitude regulator
 
-.subckt agc XG XD VNG VA IAGC VDD VSS
+.subckt agc XG XD VNG VA VD2 IAGC VDD VSS
 
 * Gate coupling
-* 1 pF against T1's 0.15 pF, so T1 sees about 85 % of XG
+* 1 pF against about 0.2 pF on T1's gate, so T1 sees about 85 % of XG
 xcin t1g XG sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * Amplitude sensor T1, pMOS, drain on VA
-* T1 is the loop's diode through R1, which keeps the bias point stable. The pMOS polarity puts
-* T1's gate near VDD - 0.75 V, high enough for R1's pair to run at nA. W/L = 32 keeps it below 1 nA a square, in weak
-* inversion, where the pMOS slope factor stays near 1.5.
+* T1 is the loop's diode through R1. W/L = 32 keeps it below 1.5 nA a square at start-up, in weak
+* inversion, where the pMOS slope factor stays near 1.6.
 xt1a VA t1g VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xt1b VA t1g VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xt1c VA t1g VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xt1d VA t1g VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Ripple capacitor on VA
-* absorbs T1's current pulses, so T2's gate moves about 10 mV at fs
+* absorbs T1's current pulses, so T2's gate moves about 10 mV at fs. It is also the dominant pole
+* of T1's diode loop through R1.
 xc3 VA VDD sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 
 * Reference device T2, K = 1, bulk on VDD
-* The trim DAC's mirror ratio sets K_eff alone.
-xt2a vd2 VA vs2 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt2b vd2 VA vs2 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt2c vd2 VA vs2 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt2d vd2 VA vs2 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The trim DAC's mirror ratio sets K_eff alone. T2's source drop acts on its current as
+* m*dV/UT with m near 0.79, since the subthreshold slope exceeds the body factor.
+xt2a VD2 VA vs2 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt2b VD2 VA vs2 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt2c VD2 VA vs2 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt2d VD2 VA vs2 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Degeneration R
-* triode pMOS with their gates on VSS, about 2.6 MOhm, so that the output starts near 1.1 uA
-xr1 vs2 VSS r1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr2 r1 VSS r2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr3 r2 VSS r3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr4 r3 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* IAGC diode, four units
+* IAGC sinks 5 nA, 1.25 nA a square. Every copy below mirrors this diode.
+xtda IAGC IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtdb IAGC IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtdc IAGC IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtdd IAGC IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* R1, odd-symmetric pseudo-resistor from VA to T1's gate
-* The gates follow the common well through xcmid and sit a replica's VSG below VA, so the pair
-* conducts Is*tanh(V/2UT). Is near 2 nA lets the well follow at fs, which the symmetry needs.
-xpra VA g1 mid1 mid1 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xprb t1g g1 mid1 mid1 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcmid g1 mid1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Degeneration R, 24 units of the IAGC diode in weak inversion
+* Same gate and source as the diode, so their forward current I_f is six times IAGC at every
+* supply and corner, and I2 = I_f*(1 - exp(-(VDD - vs2)/UT)). The start-up current is then
+* M*I_f*(1 - K_eff^(-1/m)), about 1.2 uA at the reset code.
+xrd0 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd1 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd2 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd3 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd4 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd5 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd6 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd7 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd8 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd9 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd10 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd11 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd12 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd13 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd14 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd15 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd16 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd17 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd18 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd19 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd20 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd21 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd22 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd23 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* R1, one pMOS from VA to T1's gate
+* Its well m1 and gate g1 follow half of T1's gate swing, so source and drain are exchangeable and
+* R1 conducts 2*Is*sinh(V/2UT) whatever its threshold. About 0.2 uS puts the pole of T1's gate
+* near 30 kHz, which T1's diode loop needs for its phase margin; XG loses about 0.15 uS to it.
+xr1 t1g g1 VA m1 sky130_fd_pr__pfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=145.58 ps=145.58
+
+* Well divider
+* xca carries m1's 30 fF to ground beside xcb, so m1 sits at half of T1's gate swing. Each fF
+* that the layout adds to m1 moves R1's DC error by about 0.06 mV.
+xca m1 t1g sky130_fd_pr__cap_mim_m3_1 w=11.05 l=11.05
+xcb m1 VA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Well DC path, well under 1 nS against 0.3 uS of the divider at fs
+xpm m1 g1 VA m1 sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * R1 gate bias
-* Replica diode at 1/7 of the pair's W/L below VA, run at 0.3 nA from IAGC so that R1 conducts
-* before the loop has started. xgl1, an nMOS at zero VGS, passes its level to g1 without loading
-* g1 at fs; the diodes xgl2 and xgl3 keep g1 within a threshold of grep1 after large steps, which
-* the cap-coupled gates would otherwise hold for seconds.
-xrep1 grep1 grep1 VA VA sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrsk1 grep1 ngd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgl1 g1 grep1 grep1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgl2 g1 g1 grep1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgl3 grep1 grep1 g1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Replica diode from VA at 0.3 nA, an eighteenth of R1's width. At 0.07 nA a square its VSG
+* leaves xrsk1 0.15 V at ss_cold, where VA is only 0.8 V. Its 8 nS to VA is small against the
+* 0.68 uS of xcg at fs, which makes g1 follow the well.
+xrep1 g1 g1 VA VA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsk1 g1 ngd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcg g1 m1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * Start-up pull on T1's gate
-* A supply ramp lifts g1 with the well through xcmid, which leaves R1 off with T1's gate near VSS
-* and VA at VDD. xsu then sees about 0.5 V and lifts T1's gate to VA. Once the loop runs, the
-* output diode po sits 0.1 V below VA and xsu is off at every corner.
+* A supply ramp can leave R1 off with T1's gate near VSS and VA at VDD. xsu then sees about
+* 0.5 V and lifts T1's gate to VA; once the loop runs, po sits 0.1 V below VA and xsu is off.
 xsu t1g po VA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Mirror diode on T2, U = 16 units of the trim_dac unit
-xnd0 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd1 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd2 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd3 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd4 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd5 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd6 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd7 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd8 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd9 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd10 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd11 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd12 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd13 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd14 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd15 vd2 vd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Filter pseudo-resistor, vd2 to VNG
-* Its gate is a replica diode above vd2 at the start current, so R = UT/I tracks IBIAS (100 MOhm)
-xrepf grf grf vd2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpf1 vd2 grf VNG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Filter pseudo-resistor, VD2 to VNG
+* Its gate is a replica diode above VD2 at the trickle current, so R = UT/I tracks IBIAS. The
+* filter feeds the output mirror only. The trim DAC mirrors VD2 directly, because a filter inside
+* the bias loop is slowed by its positive feedback to about 1 ms near the set point.
+xrepf grf grf VD2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpf1 VD2 grf VNG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Filter capacitor
-* 1 pF beside about 1 pF of mirror gates, so tau_f is near 0.2 ms
-xcf VNG VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* 1.9 pF with the output units' gates gives tau_f of 0.22 ms at ff_hot
+xcf VNG VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * Output mirror, M = 60
-* eight units copy half of I2 into a one-unit pMOS diode, and 120 fingers of that unit feed XD
+* 15 units against T2's 30 copy half of I2 into a one-unit pMOS diode, and 120 fingers of that
+* unit feed XD
 xon0 po VNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xon1 po VNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xon2 po VNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -94,6 +113,13 @@ xon4 po VNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 xon5 po VNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xon6 po VNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xon7 po VNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon8 po VNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon9 po VNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon10 po VNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon11 po VNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon12 po VNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon13 po VNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon14 po VNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpo po po VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xout XD po VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=4 nf=120 ad=17.4 as=17.4 pd=181 ps=181
 
@@ -102,23 +128,22 @@ xout XD po VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=4 nf=120 ad=17.4 as=17.4 pd=1
 * about 0.7 uS at fs; 5 pF on po cuts that to 0.15 uS
 xcpo po VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* Start-up and replica currents from IAGC
-* IAGC sinks 5 nA through four diode units. One long copy feeds about 0.3 nA through the filter's
-* replica into vd2, which also starts the loop from zero current; another sets R1's replica sink.
-xtda IAGC IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtdb IAGC IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtdc IAGC IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtdd IAGC IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrk grf IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtg ngd IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Trickle and replica currents
+* One copy feeds about 0.3 nA through the filter's replica into VD2, which also starts the loop
+* from zero current; another sets R1's replica sink through ngd. Both keep the diode's width,
+* because a 0.42 um copy carries several times its W/L share.
+xtrk grf IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtg ngd IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xngd ngd ngd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire estimates
-cwt1g t1g VSS 5f
-cwvd2 vd2 VSS 5f
+* m1 also carries R1's well (about 150 um2) and xcg's bottom plate; t1g carries xca's
+cwt1g t1g VSS 8f
+cwvs2 vs2 VSS 5f
 cwva VA VSS 5f
 cwvng VNG VSS 5f
 cwpo po VSS 5f
-cwmid mid1 VSS 8f
+cwg1 g1 VSS 3f
+cwm1 m1 VSS 30f
 
 .ends agc
