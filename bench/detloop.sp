@@ -16,7 +16,7 @@ lbreak hold fb 1e6
 cinject fb inject 1
 vinject inject 0 dc 0 ac 1
 
-xpeak in fb hold nb vdd vdd 0 amp_det_peak
+xpeak in fb hold nb vdd 0 vdd 0 amp_det_peak
 
 .ac dec 40 10 100meg
 

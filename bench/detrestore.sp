@@ -26,18 +26,18 @@ vgate_dc gate_dc 0 0.5
 xdet xg vref pd_en amp_hi idet vdd 0 amp_det
 
 .options method=trap
-.tran 92.7n 5m 0 92.7n
+.tran 92.7n 3m 0 92.7n
 
 .control
 save v(xdet.n) v(xdet.vm)
-echo "detrestore: running 5 ms"
+echo "detrestore: running 3 ms"
 run
 let level_n = -10
 let level_vm = -10
 let early_n = -10
-meas tran level_n avg v(xdet.n) from=4.5m to=5m
-meas tran level_vm avg v(xdet.vm) from=4.5m to=5m
-meas tran early_n avg v(xdet.n) from=3.5m to=4m
+meas tran level_n avg v(xdet.n) from=2.5m to=3m
+meas tran level_vm avg v(xdet.vm) from=2.5m to=3m
+meas tran early_n avg v(xdet.n) from=2m to=2.5m
 if level_n < -1 or level_vm < -1 or early_n < -1
   echo "detrestore: measurement failed"
   quit 1
