@@ -38,12 +38,14 @@ xc_couple N XG sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * restore from VM to N, one pMOS with its well on MID and its gate coupled to MID
 * A single device is odd-symmetric whatever its threshold, as long as its well and gate follow
-* (VM + N)/2. W/L is 1.5 for about 3 nA at the follower's VSG, which sets how fast N settles.
+* (VM + N)/2. A W/L of 1.5 at L=1 drew more than the follower's 20 nA and pulled VM down.
 xm_pr VM G N MID sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* midpoint divider, about 100 fF each, top plates on MID
+* midpoint divider, top plates on MID
+* The N side is larger to balance the stray on MID (well, gate coupling), sized so that the
+* restore's DC error is centred over tt, ss_cold and ff_hot.
 xc_mid_a MID VM sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc_mid_b MID N sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+xc_mid_b MID N sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
 
 * DC path for MID, off (gate on its drain) so that it leaks only pA and does not load the divider
 xm_pm MID MID VM MID sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,10 +53,9 @@ xm_pm MID MID VM MID sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1
 * gate coupling, about 0.5 pF against a few fF of stray on G
 xc_gate G MID sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* gate return, about 0.5 nA while enabled
-* A VM step at enable lifts G with MID; this sink brings G back to VSS in tens of microseconds,
-* and its triode current leaves G in quadrature with MID, which does not move N.
-xm_gate_dc G NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* G is leaked to VSS only through an off device. A sink biased from NB, tried for a faster
+* return after enable, moved N by +2 mV at ss_cold and -2 mV at ff_hot.
+xm_gate_dc G VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * well of the restore device to substrate
 c_well MID VSS 6f

@@ -103,3 +103,61 @@ with the regulator it was 1.87 MOhm. XD reached the output mirror's gate through
 device's overlap capacitance, which loaded XD with about 0.7 µS at fs, and Cin costs about
 0.25 MOhm more. A 5 pF capacitor on the output mirror's gate recovered part of it (1.95 MOhm);
 Rn at ff_hot with Cp 1 pF is still 1.42 MOhm and stands in the open items.
+
+## Detector restore pair under mismatch
+
+The restore of node N was two pMOS in series with their well on the middle node. Its DC path for
+MID was a pMOS from VM with its gate on G, which at the follower's VSG conducted nearly as much as
+the restore itself and loaded the divider, so N sat 11 to 13 mV below VM
+(`signoff sim signoff/tine.toml detrestore --corner tt`, 2026-12-24). A biased sink on G (tried
+for the wake) then moved the error to +1.9 mV at ss_cold and -2.3 mV at ff_hot.
+
+Fix: one pMOS from VM to N with its well and gate on the midpoint, as in the clock reference, the
+MID path turned off (gate on its drain), G leaked through an off device again, and the N-side
+divider capacitor set to 7.35 um against the stray on MID. restore_dc_error now reads -0.03 to
+0.19 mV over the corners and restore_dc_error_mc -0.04 to 0.26 mV over ten seeds at every corner
+(`signoff sim signoff/tine.toml detrestore --samples 10 --corner tt,ss_cold,ff_hot`).
+
+## Detector trip error: attempts
+
+The trip bench (dettrip) ramps the gate amplitude by 20 mV/ms and takes the amplitude of the
+cycle before AMP_HI rises. Each attempt below was run with
+`signoff sim signoff/tine.toml dettrip --corner tt` (and the corners or `--samples 10` where
+given) on 2026-12-24.
+
+1. Pairs of 64 um2 in the peak detector's OTA (inputs 16/4, loads 8/8, later inputs 8/4) and a
+   6 pF coupling capacitor. The trip moved to +16.5 to +18.6 mV at tt and +13.5 mV at ss_cold.
+   The OTA input loaded N by 4 to 6 %, its larger output node left HOLD 7 mV under the peak of N,
+   and a restore of W/L 1.5 at L=1 drew more than the 20 nA follower could source, which pulled
+   VM down by 9 mV. With loads of 128 um2 the peak loop's phase margin fell to -2 deg.
+2. The OTA tail raised to 600 nA with the 64 um2 pair, and then a 20 nA limit in series with the
+   charge device. HOLD then tracked the peak of N within 2 mV in steady state, but overshot it by
+   17 to 22 mV on the first peaks after the operating point, which the 0.4 nA bleed takes tens of
+   milliseconds to remove. The trip read +14.3 mV at tt.
+3. The first cut's OTA inputs (4/2), loads of 16 um2 (4/4), an 8 pF coupling capacitor, the
+   comparator pairs at 128 um2, followers at 640 um2 and sources of two 2/20 devices in series.
+   Ten seeds give 0.56 to 7.25 mV at tt (sigma 2.2 mV) and 1.39 to 8.04 mV at ff_hot (sigma 2.3);
+   at ss_cold 8 seeds give -0.48 to 6.02 mV and two do not trip inside the ramp. The OTA pair is
+   still the largest part of the spread, and the systematic part (about +3 mV at tt and +5 mV at
+   ff_hot) comes from the OTA's load on N near each peak. This is the state kept.
+
+## Detector wake and operating point at ss_cold
+
+With PD_EN low, VM is not biased and sits near 0.4 V. When PD_EN rises, VM steps up by about
+0.4 V, MID and G follow through their capacitors, and the restore keeps its low off-state current,
+so N is restored only over milliseconds. Restoring N also moves the DC level of XG through the
+coupling capacitor, because the gate's own capacitance is smaller. detwake reads AMP_HI still
+wrong 1.4 ms after enable at 74 mV (tt) and at 86 mV (ff_hot). A sink from NB on G brought G back
+in tens of microseconds but moved the restore's DC error by corner (see above), so it was taken
+out. A keep-alive that holds VM near its enabled level needs a current reference while disabled,
+which the block's ports do not bring.
+
+The operating point with PD_EN low, and the all-zero one, still fail at ss_cold ("Transient op
+failed, timestep too small") in detwake and detstart. Adding a diode on G, or giving MID its old
+DC path, did not help.
+
+## Detector off current
+
+The first cut drew 40 nA at ff_hot with PD_EN low, through minimum-length switches and logic that
+sit across the full supply while disabled. With every such device at L=1, detwake reads 0.055 nA
+at tt and 0.072 nA at ff_hot (`signoff sim signoff/tine.toml detwake --corner tt,ff_hot`).
