@@ -1,10 +1,11 @@
 * Clock duty cycle in steady oscillation
 
 .param code=16 cp=2p ibias=20n vref=80m pden=0 dvdd=0
-.param astart=118m
 .include bench/harness.spice
 .include bench/resonator.spice
+.include bench/start.spice
 
+.param astart={start_law}
 .param ampere_per_volt={6.78e5*(cp+1.2p)}
 xres XG XD resonator cp={cp} istart={ampere_per_volt*astart}
 
@@ -14,11 +15,11 @@ xres XG XD resonator cp={cp} istart={ampere_per_volt*astart}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xg) v(xd) v(clk)
+save v(xg) v(xd) v(clk) v(vdd)
 
-* Settle the regulator near the set point, then record 54 cycles
-tran 92.7n 2m 1.5m 92.7n
-wrdata duty.txt v(xg) v(xd) v(clk)
+* Start at the balance, settle the regulator for 1 ms, then record 54 cycles
+tran 92.7n 1.5m 1m 92.7n
+wrdata duty.txt v(xg) v(xd) v(clk) v(vdd)
 echo "steady run done"
 .endc
 .end

@@ -13,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xg)
 
-* Settle one millisecond, then fit 300 cycles at the oscillator's step
+* Settle one millisecond, then fit 300 cycles at the osc bench's step
 tran 92.7n 3.8m 1m 92.7n
 wrdata resdecay.txt v(xg)
 echo "wrote resdecay.txt"

@@ -39,13 +39,27 @@ def test_supply_current_over_whole_cycles(tmp_path, monkeypatch, capsys):
     assert figure(capsys, "idd_ua") == pytest.approx(0.5, abs=0.002)
 
 
-def run_duty(tmp_path, monkeypatch, clock_of_phase):
+def figures(capsys):
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            values[name] = float(value)
+    return values
+
+
+def run_duty(tmp_path, monkeypatch, clock_of_phase, supply_of_phase=lambda phase: 1.8 + 0 * phase):
     """Write a duty run with a 0.3 V drain swing on 0.65 V and the given clock, and measure it."""
     time, phase, gate = steady()
     drain = 0.65 - 0.3 * np.sin(phase)
-    write(tmp_path / "duty.txt", ["v(xg)", "v(xd)", "v(clk)"], [time, gate, drain, clock_of_phase(phase)])
+    write(tmp_path / "duty.txt", ["v(xg)", "v(xd)", "v(clk)", "v(vdd)"],
+          [time, gate, drain, clock_of_phase(phase), supply_of_phase(phase)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return steady_post.main(["steady_post.py", "duty"])
+
+
+def square(phase):
+    return np.where(np.sin(phase) > 0, 1.8, 0.0)
 
 
 def test_duty_of_the_clock(tmp_path, monkeypatch, capsys):
@@ -62,6 +76,32 @@ def test_drain_valley(tmp_path, monkeypatch, capsys):
 
     assert run_duty(tmp_path, monkeypatch, clock) == 0
     assert figure(capsys, "xd_valley_mv") == pytest.approx(350.0, abs=0.5)
+
+
+def test_drain_peak_and_headroom(tmp_path, monkeypatch, capsys):
+    assert run_duty(tmp_path, monkeypatch, square) == 0
+    values = figures(capsys)
+    assert values["xd_peak_mv"] == pytest.approx(950.0, abs=0.5)
+    assert values["xd_headroom_mv"] == pytest.approx(850.0, abs=0.5)
+
+
+def test_headroom_follows_the_supply(tmp_path, monkeypatch, capsys):
+    # The supply dips a quarter cycle away from the drain's peak, so the least headroom (834 mV)
+    # lies neither at the drain's peak (850 mV) nor at the supply's dip (750 mV)
+    def supply(phase):
+        return 1.8 + 0.1 * np.cos(phase)
+
+    assert run_duty(tmp_path, monkeypatch, square, supply) == 0
+    assert figures(capsys)["xd_headroom_mv"] == pytest.approx(1150.0 - 1e3 * math.sqrt(0.1), abs=1.0)
+
+
+def test_duty_without_the_supply_fails(tmp_path, monkeypatch, capsys):
+    time, phase, gate = steady()
+    drain = 0.65 - 0.3 * np.sin(phase)
+    write(tmp_path / "duty.txt", ["v(xg)", "v(xd)", "v(clk)"], [time, gate, drain, square(phase)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert steady_post.main(["steady_post.py", "duty"]) == 1
+    assert figure(capsys, "duty_pct") is None
 
 
 def test_duty_without_the_drain_fails(tmp_path, monkeypatch, capsys):

@@ -1,45 +1,68 @@
 #!/usr/bin/env python3
-"""Gate amplitude by envelope balance from the runs of the osc bench"""
+"""Gate amplitude by envelope balance from the windows of the osc bench"""
 
 import os
 import sys
 
+import numpy as np
+
 from waves import (WaveError, check_one_edge_per_cycle, cycle_amplitudes, growth_rate,
                    read_wrdata, zero_growth)
 
-
-def measure(path):
-    """Mean amplitude and growth rate of one start, with the clock checked."""
-    time, columns = read_wrdata(path, ["v(xg)", "v(clk)"])
-    middles, amplitudes, edges = cycle_amplitudes(time, columns["v(xg)"])
-    check_one_edge_per_cycle(edges, time, columns["v(clk)"])
-    return float(amplitudes.mean()), growth_rate(middles, amplitudes), len(amplitudes)
+WINDOWS = 3
 
 
-RUNS = 5
+def window_cycles(time, value, marks, window):
+    """Mid times, amplitudes and edges of the whole cycles of value that lie inside window."""
+    middles, amplitudes, edges = cycle_amplitudes(time, value)
+    at_edges = np.isclose(np.interp(edges, time, marks), window)
+    inside = np.nonzero(at_edges[:-1] & at_edges[1:])[0]
+    if len(inside) < 10:
+        raise WaveError(f"window {window} holds {len(inside)} cycles")
+    return middles[inside], amplitudes[inside], edges[inside[0]:inside[-1] + 2]
 
 
-def main(folder, runs=RUNS):
-    """Zero growth between the closest growing and decaying runs, each with its clock checked."""
+def measure_windows(path, windows=WINDOWS):
+    """Start, and gate amplitude, growth rate and cycle count of every marked window.
+
+    The growth comes from the motional current, whose envelope moves only with the resonator's
+    energy; the gate's amplitude also follows the core's current through the load network."""
+    time, columns = read_wrdata(path, ["v(xg)", "v(clk)", "motional", "windowcolumn", "startcolumn"])
+    marks = columns["windowcolumn"]
+    results = []
+    for window in range(1, windows + 1):
+        _, gate, edges = window_cycles(time, columns["v(xg)"], marks, window)
+        check_one_edge_per_cycle(edges, time, columns["v(clk)"])
+        middles, motional, _ = window_cycles(time, columns["motional"], marks, window)
+        results.append((float(gate.mean()), growth_rate(middles, motional), len(gate)))
+    return float(columns["startcolumn"][0]), results
+
+
+def main(folder, windows=WINDOWS):
+    """Zero growth between the closest growing and decaying windows, each with its clock checked."""
+    start, results = measure_windows(os.path.join(folder, "osc.txt"), windows)
     growing, decaying = [], []
-    for run in range(1, runs + 1):
-        amplitude, rate, cycles = measure(os.path.join(folder, f"osc_{run}.txt"))
-        print(f"run{run}_amp_mv = {amplitude * 1e3:.3f}")
-        print(f"run{run}_rate_per_s = {rate:.4g}")
-        print(f"run{run}_cycles = {cycles}")
+    for window, (amplitude, rate, cycles) in enumerate(results, 1):
+        print(f"window{window}_amp_mv = {amplitude * 1e3:.3f}")
+        print(f"window{window}_rate_per_s = {rate:.4g}")
+        print(f"window{window}_cycles = {cycles}")
         (growing if rate > 0 else decaying).append((amplitude, rate))
 
     if not growing:
-        raise WaveError("the envelope grows in none of the runs")
+        raise WaveError("the envelope grows in none of the windows")
     if not decaying:
-        raise WaveError("the envelope decays in none of the runs")
+        raise WaveError("the envelope decays in none of the windows")
     low = max(growing)
     high = min(decaying)
     if low[0] >= high[0]:
-        raise WaveError(f"a growing run ({low[0] * 1e3:.1f} mV) lies above a decaying one ({high[0] * 1e3:.1f} mV)")
+        raise WaveError(f"a growing window ({low[0] * 1e3:.1f} mV) lies above a decaying one ({high[0] * 1e3:.1f} mV)")
+    balance = zero_growth(low, high)
     print(f"low_amp_mv = {low[0] * 1e3:.3f}")
     print(f"high_amp_mv = {high[0] * 1e3:.3f}")
-    print(f"amp_mv = {zero_growth(low, high) * 1e3:.2f}")
+    print(f"amp_mv = {balance * 1e3:.2f}")
+
+    # Scale the start by the first window's amplitude, for the start law of the steady benches
+    print(f"balance_start_mv = {start * balance / results[0][0] * 1e3:.2f}")
 
 
 if __name__ == "__main__":

@@ -17,13 +17,18 @@ def idd(folder):
 
 
 def duty(folder):
-    time, columns = read_wrdata(os.path.join(folder, "duty.txt"), ["v(xg)", "v(xd)", "v(clk)"])
+    time, columns = read_wrdata(os.path.join(folder, "duty.txt"), ["v(xg)", "v(xd)", "v(clk)", "v(vdd)"])
     _, amplitudes, edges = cycle_amplitudes(time, columns["v(xg)"])
     print(f"amp_mv = {amplitudes.mean() * 1e3:.2f}")
     print(f"duty_pct = {duty_cycle(time, columns['v(clk)']):.3f}")
     # Drain valley over whole cycles: MN1 needs a few UT of VDS to stay saturated there
     inside = (time >= edges[0]) & (time <= edges[-1])
     print(f"xd_valley_mv = {columns['v(xd)'][inside].min() * 1e3:.1f}")
+
+    # Drain peak against the supply: the output pMOS needs a few UT of VSD there too
+    drain = columns["v(xd)"][inside]
+    print(f"xd_peak_mv = {drain.max() * 1e3:.1f}")
+    print(f"xd_headroom_mv = {(columns['v(vdd)'][inside] - drain).min() * 1e3:.1f}")
 
 
 def main(argv):

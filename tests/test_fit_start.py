@@ -1,0 +1,73 @@
+"""Tests of the start-law fit"""
+
+import itertools
+
+import pytest
+
+import fit_start
+
+
+def write_point(folder, vdd, cp, code, balance=None, windows=(), start=100.0):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(f"start_mv = {start}\ncp_pf = {cp}\ncode = {code}\nvdd = {vdd}\n")
+    lines = [f"window{k}_amp_mv = {amp}\nwindow{k}_rate_per_s = {rate}\n" for k, (amp, rate) in enumerate(windows, 1)]
+    if balance is not None:
+        lines.append(f"balance_start_mv = {balance}\n")
+    (folder / "post.log").write_text("".join(lines))
+
+
+def law(vdd, cp, code):
+    """A made-up law with unequal dependences on every input."""
+    return 100 + {1.62: -20, 1.8: 0, 1.98: 15}[vdd] + 7 * cp - 3 * cp * cp + 0.4 * code
+
+
+def evaluate(expression, **values):
+    """Evaluate a generated SPICE expression with Python."""
+    text = expression
+    for name, value in values.items():
+        text = text.replace(name, repr(value))
+    return eval(text)
+
+
+def test_lagrange_goes_through_its_nodes():
+    expression = fit_start.lagrange("x", (1, 2, 3), (5.0, 2.0, 7.0))
+    for node, value in ((1, 5.0), (2, 2.0), (3, 7.0)):
+        assert evaluate(expression, x=node) == pytest.approx(value)
+    assert evaluate(expression, x=2.5) == pytest.approx(3.5)
+
+
+def test_fitted_law_reproduces_the_runs(tmp_path):
+    for vdd, cp in itertools.product(fit_start.CORNERS.values(), fit_start.CPS):
+        write_point(tmp_path / f"c{vdd}_{cp}", vdd, cp, 16, law(vdd, cp, 16))
+    for cp, code in itertools.product(fit_start.CPS, (0, 31)):
+        write_point(tmp_path / f"k{cp}_{code}", 1.8, cp, code, law(1.8, cp, code))
+    out = tmp_path / "start.spice"
+    assert fit_start.main([str(tmp_path), "--out", str(out)]) == 0
+
+    params = {}
+    for line in out.read_text().splitlines():
+        if line.startswith(".param "):
+            name, _, value = line[7:].partition("=")
+            params[name] = value.strip("{}")
+    for cp, code in ((1, 16), (3, 0), (2, 31)):
+        factor = evaluate(params["law_code"].replace("law_cp", str(cp)), code=code)
+        start = evaluate(params["law_tt"], law_cp=cp) * factor
+        assert start == pytest.approx(law(1.8, cp, code) * 1e-3, rel=1e-4)
+
+
+def test_missing_point_fails(tmp_path):
+    write_point(tmp_path / "one", 1.8, 2, 16, 100.0)
+    assert fit_start.main([str(tmp_path), "--out", str(tmp_path / "start.spice")]) == 1
+    assert not (tmp_path / "start.spice").exists()
+
+
+def test_unbracketed_run_is_extrapolated(tmp_path):
+    # Both windows grow, the line through them reaches zero growth at 90 mV
+    write_point(tmp_path / "run", 1.8, 2, 16, windows=((80.0, 2.0), (85.0, 1.0)), start=100.0)
+    figures = fit_start.read_run(str(tmp_path / "run"))
+    assert figures["balance_start_mv"] == pytest.approx(100.0 * 90.0 / 80.0)
+
+
+def test_run_without_windows_gives_nothing(tmp_path):
+    write_point(tmp_path / "run", 1.8, 2, 16)
+    assert fit_start.read_run(str(tmp_path / "run")) is None
