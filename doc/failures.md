@@ -161,3 +161,24 @@ DC path, did not help.
 The first cut drew 40 nA at ff_hot with PD_EN low, through minimum-length switches and logic that
 sit across the full supply while disabled. With every such device at L=1, detwake reads 0.055 nA
 at tt and 0.072 nA at ff_hot (`signoff sim signoff/tine.toml detwake --corner tt,ff_hot`).
+
+## Envelope growth set by the simulator's tolerance
+
+At the default reltol of 1e-3 the growth rate of one start (tt, Cp 2 pF, start 0.116, window 1.5
+to 2.3 ms) read -1.84, +5.70 and -6.81 /s at maximum steps of 46, 93 and 185 ns, so the old osc
+bench's 92.96 mV carried an error of several millivolts. The envelope moves by about 1e-5 of its
+amplitude in a cycle, and the default tolerance lets the core's current err by more than that.
+At reltol 1e-4 the same start reads -1.14 /s at 93 ns against -1.01 /s at reltol 1e-5, so the osc
+bench now runs at reltol 1e-4 and a 93 ns step (scratch decks through `signoff sim`, tt,
+2026-12-24).
+
+## Gate amplitude drifting after each move
+
+The first three-window osc bench took the growth from the gate amplitude. After each step of the
+motional resistance the regulator's filter node settles with a time constant of about 0.23 ms,
+and the gate amplitude follows the motional current through a load network whose transfer moves
+with the core's current, so the gate kept creeping by about 1e-3 of its amplitude over a window.
+Two starts at tt then gave 83.97 and 90.98 mV. The growth is now taken from the motional current
+(the voltage across Lm), which moves only with the resonator's energy, and cycles that reach into
+a move are left out; starts of 0.105 and 0.125 then give 94.71 and 94.55 mV (scratch copies of
+the osc deck, tt, Cp 2 pF, 2026-12-24).
