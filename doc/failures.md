@@ -181,4 +181,5 @@ with the core's current, so the gate kept creeping by about 1e-3 of its amplitud
 Two starts at tt then gave 83.97 and 90.98 mV. The growth is now taken from the motional current
 (the voltage across Lm), which moves only with the resonator's energy, and cycles that reach into
 a move are left out; starts of 0.105 and 0.125 then give 94.71 and 94.55 mV (scratch copies of
-the osc deck, tt, Cp 2 pF, 2026-12-24).
+the osc deck that took the motional current from the voltage across Rm, tt, Cp 2 pF,
+2026-12-24; the bench reads it across Lm, which a move of Rm does not disturb).
