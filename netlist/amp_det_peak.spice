@@ -20,9 +20,6 @@ xm_charge HOLD O VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 * hold off the charge device while disabled
 xm_off O PD_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Discharge HOLD while disabled, so that the first peaks after enable charge it from below.
-xm_clear HOLD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * bleed of about 0.1 nA, a long narrow copy of the bias diode
 xm_bleed HOLD NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -183,3 +183,12 @@ Two starts at tt then gave 83.97 and 90.98 mV. The growth is now taken from the 
 a move are left out; starts of 0.105 and 0.125 then give 94.71 and 94.55 mV (scratch copies of
 the osc deck that took the motional current from the voltage across Rm, tt, Cp 2 pF,
 2026-12-24; the bench reads it across Lm, which a move of Rm does not disturb).
+
+## Detector hold clear stopped the macro's operating point at ss_cold
+
+An nMOS that cleared HOLD to VSS while PD_EN was low made every operating point of the whole
+macro fail at ss_cold (all node voltages NaN, "Transient op failed"), so rneg, osc and duty gave no
+figure there (`signoff sim signoff/tine.toml rneg --corner ss_cold`, 2026-12-24). Neither a
+1 GOhm diagnostic path on any detector node nor other device sizes changed that; removing the
+clear device did. HOLD now keeps its last level while disabled and the bleed lowers it slowly,
+which the trim engine's settling count must cover. rneg at ss_cold is back at 1.69 to 2.52 MOhm.
