@@ -25,9 +25,7 @@ xnt vgrb vgrb vmid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * MN1's current density at 0.38 uA, scaled to 2.5 nA
 xnb vmid vmid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Wire estimates
-cwg XG VSS 20f
-cwd XD VSS 20f
-cwx XG XD 5f
+* Wire loads come from the extraction of layout/pierce_core.tcl, which the sign-off simulates
+* in place of this schematic
 
 .ends pierce_core
