@@ -161,3 +161,19 @@ DC path, did not help.
 The first cut drew 40 nA at ff_hot with PD_EN low, through minimum-length switches and logic that
 sit across the full supply while disabled. With every such device at L=1, detwake reads 0.055 nA
 at tt and 0.072 nA at ff_hot (`signoff sim signoff/tine.toml detwake --corner tt,ff_hot`).
+
+## Core layout: shared tap rings and the MIM's metal3 keep-out
+
+The first layout of the core stacked MN1, Rb and the replica diodes so that their tap rings
+overlapped and formed one ring. Magic refuses that ("This layer can't abut or partially overlap
+between subcells"), because the ring's tap contacts belong to each device's own cell. The same
+run found the metal3 islands of the XG and XD via stacks too small (met3.6, 0.14 um2 against
+0.24) and 0.2 um from the capacitors' plates, where the rules ask 1.34 um from the MIM layer
+(capm.11) and 0.4 um from a wide plate (met3.3d). The run was
+`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pierce_core.tcl`
+on 2026-12-24, with Magic's DRC at the end of the script (16 errors).
+
+Fix: every device keeps its own ring, 0.3 um from its neighbour's, and short local-interconnect
+straps join the rings. The via stacks carry 0.5 um squares of metal3, and C1 and C2 sit 20.1 um
+from MN1's centre, which leaves 1.42 um from each island to the MIM layer. Magic's DRC and the
+kit's KLayout deck then report no error (`signoff run signoff/pierce_core.toml`).
