@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: test pytest signoff osc blocks start-law layout plots
+.PHONY: test pytest signoff osc blocks start-law crossings layout plots
 
 test: layout pytest signoff
 
@@ -30,12 +30,21 @@ osc:
 
 # Balance starts at every corner and Cp, and at the end codes at tt, fitted into bench/start.spice
 START_RUNS := build/start-law
+JOBS ?=
 start-law:
-	-signoff sim signoff/tine.toml osc --corner tt,ss_cold,ff_hot --at cp=1e-12,2e-12,3e-12 \
+	-signoff sim signoff/tine.toml osc --corner tt,ss_cold,ff_hot --at cp=1e-12,2e-12,3e-12 $(JOBS) \
 	    --at code=16 --samples 0 --out $(START_RUNS)/corners
-	-signoff sim signoff/tine.toml osc --corner tt --at cp=1e-12,2e-12,3e-12 --at code=0,31 \
+	-signoff sim signoff/tine.toml osc --corner tt --at cp=1e-12,2e-12,3e-12 --at code=0,31 $(JOBS) \
 	    --samples 0 --out $(START_RUNS)/codes
 	$(PYTHON) tools/fit_start.py $(START_RUNS)
+
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_hot,ff_hot_low_supply,ff_cold,ss_cold_passives_low,ff_hot_passives_high
+CROSSING_BENCHES := rneg agc regstart clksq clkref dettrip detrestore detloop push
+crossings: layout
+	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	    $(JOBS) --out build/crossings
+	@cat build/crossings/spec/table.md
 
 blocks:
 	@for bench in $(BLOCK_BENCHES); do \

@@ -71,3 +71,11 @@ def test_unbracketed_run_is_extrapolated(tmp_path):
 def test_run_without_windows_gives_nothing(tmp_path):
     write_point(tmp_path / "run", 1.8, 2, 16)
     assert fit_start.read_run(str(tmp_path / "run")) is None
+
+
+def test_growth_rising_with_amplitude_is_extrapolated_upwards(tmp_path):
+    # Growth that rises with amplitude points the line below the windows; the balance must still
+    # lie above every growing window
+    write_point(tmp_path / "run", 1.8, 1, 16, windows=((80.0, 1.0), (85.0, 2.0)), start=100.0)
+    figures = fit_start.read_run(str(tmp_path / "run"))
+    assert figures["balance_start_mv"] == pytest.approx(100.0 * 85.0 * 1.3 / 80.0)

@@ -31,11 +31,17 @@ def read_run(folder):
                if f"window{k}_rate_per_s" in figures]
     if len(windows) < 2 or "start_mv" not in figures:
         return None
+
+    # The balance lies above every growing window or below every decaying one; the line through
+    # the two windows of least growth says how far, within 30 %
     (amp_a, rate_a), (amp_b, rate_b) = sorted(windows, key=lambda window: abs(window[1]))[:2]
-    if rate_a == rate_b:
-        return None
-    balance = amp_a - rate_a * (amp_b - amp_a) / (rate_b - rate_a)
-    balance = min(max(balance, 0.7 * amp_a), 1.3 * amp_a)
+    growing = rate_a > 0
+    outer = max(amp for amp, _ in windows) if growing else min(amp for amp, _ in windows)
+    balance = outer * (1.3 if growing else 0.7)
+    if rate_a != rate_b:
+        secant = amp_a - rate_a * (amp_b - amp_a) / (rate_b - rate_a)
+        if (secant > outer) == growing:
+            balance = min(max(secant, 0.7 * outer), 1.3 * outer)
     figures["balance_start_mv"] = figures["start_mv"] * balance / windows[0][0]
     print(f"fit_start: {folder}: no bracket, balance taken as {balance:.1f} mV from the windows")
     return figures
