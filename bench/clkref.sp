@@ -9,12 +9,15 @@
 * gate DC of MN1 at each corner, picked by the supply of the corner
 .param xgdc={vdd > 1.9 ? 0.35 : (vdd < 1.7 ? 0.6 : 0.5)}
 .param offset=50m
+* powerup=1 ramps both supplies from 0 V in 10 us with every node discharged
+.param powerup=0
 .csparam fosc={fosc}
+.csparam powerup={powerup}
 .csparam xgdc={xgdc}
 
 * supplies
-vdut vddq 0 {vdd}
-vbias vddb 0 {vdd}
+vdut vddq 0 pwl(0 {powerup > 0 ? 0 : vdd} 10u {vdd})
+vbias vddb 0 pwl(0 {powerup > 0 ? 0 : vdd} 10u {vdd})
 
 * bias block, IBIAS sunk through 10 GOhm in parallel
 xbias ibias irb iagc iclk idet vddb 0 bias
@@ -33,14 +36,19 @@ cxg xg 0 3.2p
 xdut xg clk iclk vddq 0 clk_sq
 cload clk 0 25f
 
-* start the reference 50 mV high to see it settle
-.ic v(xdut.ref)={xgdc+offset}
+* start the reference 50 mV high, or at 0 V for a power-up
+.ic v(xdut.ref)={powerup > 0 ? 0 : xgdc+offset}
 
 .control
 set num_threads=1
 save v(xg) v(xdut.ref)
-echo "clkref: transient, 1.2 ms from a 50 mV offset"
-tran 10n 1.2m 0 20n
+if powerup > 0
+  echo "clkref: transient, 1.2 ms from a supply ramp with every node at 0 V"
+  tran 10n 1.2m 0 20n uic
+else
+  echo "clkref: transient, 1.2 ms from a 50 mV offset"
+  tran 10n 1.2m 0 20n
+end
 
 let period = 1/fosc
 let error = v(xdut.ref) - v(xg)
