@@ -41,9 +41,9 @@ cwire_m M VSS 4f
 
 * power-on start of the reference
 * The bootstrap holds VG - M and M - REF through GOhm paths, so from a cold start it takes
-* milliseconds to find its bias. For the first 50 to 100 us after power-up PORB is high and
-* ties VG to VSS and M and REF to XG. PORB then falls over some 20 us (5 nA into 0.2 pF),
-* slowly enough that the REF switch averages several cycles of XG before it opens.
+* milliseconds to find its bias. For the first 55 to 70 us after power-up PORB is high and
+* ties VG to VSS and M and REF to XG. PORB then falls over 60 to 120 us (about 3 nA into
+* 0.2 pF), slowly enough that the REF switch averages many cycles of XG before it opens.
 xppor POR ICLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcpor POR VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xpporb PORB POR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -103,3 +103,67 @@ with the regulator it was 1.87 MOhm. XD reached the output mirror's gate through
 device's overlap capacitance, which loaded XD with about 0.7 µS at fs, and Cin costs about
 0.25 MOhm more. A 5 pF capacitor on the output mirror's gate recovered part of it (1.95 MOhm);
 Rn at ff_hot with Cp 1 pF is still 1.42 MOhm and stands in the open items.
+
+## Clock comparator: larger mirrors alone could not reach the offset
+
+The first comparator had three 1 x 1 um mirror pairs behind its input pair and an offset of about
+12 mV sigma (`signoff sim signoff/tine.toml clksq --corner tt --samples 10 -j 2 --at amp=55m`,
+duty 39.2 to 60.6 %, at commit 514ed93). The kit's mismatch model gives 5.86 mV um per pfet_01v8
+and 3.36 mV um per nfet_01v8, and at these currents the slope factors are about 2.15 (pMOS) and
+1.58 (nMOS), so an nMOS mirror refers to the input 1.36 times. With every pair at 16 um2 the
+three-mirror form still comes to about 3.7 mV. A trial with 48 um2 loads and 64 um2 pMOS mirrors
+(same bench, tt, 55 mV, 2026-12-24) put the output crossing 3.5 to 4.3 us after XG's and gave a
+skew of 498 ns, because the loads' gates slowed every node.
+
+Fix: one mirror per input pair, in two half comparators with a latch (the next entries).
+
+## Clock comparator: one 5-transistor stage has lopsided edges
+
+A single pMOS pair on one nMOS mirror, with a clamp on its output and a starved inverter after it,
+gave the offset, but its rising and falling edges differed by 36 to 247 ns at the output node over
+the three corners at 55 and 110 mV, and with a 7 x 7 um mirror the duty at 55 mV was 47.5 % at tt
+(the clksq bench with its internal nodes saved, on trial netlists, 2026-12-24). The mirror's diode
+lags more on a falling current than on a rising one, and the output leaves a different rail on
+each edge (near VSS, or the clamp near 1 V).
+
+Fix: half B is the same stage with XG and REF swapped, and each edge of CLK comes from the rising
+output of one half, so the two delays are equal.
+
+## Clock comparator: tail out of headroom at ss_cold
+
+With W/L = 2 input pairs, the two halves' outputs rose 147 and 163 ns apart at ss_cold (55 and
+110 mV) against 31 to 55 ns at the other corners (same trial bench, 2026-12-24). Each tail came
+within about 60 mV of VDD, where its current follows the tail voltage, and that voltage moves only
+while XG is below REF.
+
+Fix: W/L = 8 at the same area (W 16, L 2). The headroom is now 106 to 137 mV at ss_cold.
+
+## Clock comparator: tail charge made the halves unequal
+
+Adding the estimated 30 fF of n-well and wire to each tail raised the skew from 54 to 93 ns to
+100 to 162 ns at the three corners (same trial bench, 2026-12-24). The tail moves only while XG
+is below REF, so its charge to ground is drawn from the XG side of the pair before each rising
+edge, while only the XG device's gate charge is drawn from the REF side before the falling edge.
+
+Fix: a 32 fF MIM capacitor from each tail to XG makes the two charges equal, and the output
+inverter's nMOS starve was halved. The skew is 13 to 43 ns.
+
+## Clock comparator: the latch followed the other half's slow edge
+
+With the latch loads starved to 10 or 20 nA, or with a lower latch threshold, the duty moved 1.06
+to 2.99 % per mV of offset in one input pair at ss_cold against 0.48 % before (trial netlist with a
+DC source in series with the gate, 2026-12-24). The falling output of the other half still held
+its latch input on, so an edge of CLK waited for that slower and more offset-sensitive edge.
+
+Fix: latch loads of 100 nA and inputs of 0.6 x 0.6 um, so that a rising output flips the latch by
+itself.
+
+## Clock reference did not start from zero
+
+After a supply ramp with every node at 0 V, REF was still 235 mV below the mean of XG after 1.2 ms
+at tt and 470 mV at ss_cold (`signoff sim signoff/tine.toml clkref --corner tt --at powerup=1 -j 2`
+on the trial netlist, 2026-12-24). VG rose with M through xcgate, and the only paths that set VG and
+M are a diode and a pMOS of some GOhm, so xpr stayed off for milliseconds.
+
+Fix: a power-on circuit ties VG to VSS and M and REF to XG for the first 55 to 70 us and releases
+them over the next 60 to 120 us. REF now settles within 1 mV in 176 to 408 us.
