@@ -59,7 +59,9 @@ xnsr REF PORB XG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 * gates and rises on OUTB when XG goes below REF. Each edge of CLK comes from the same rising
 * transition of one half, so the slow and lopsided dynamics of a single 5-transistor stage (the
 * mirror lag, the two rails of its output) cancel in the duty cycle. Only the input pair and
-* the mirror of a half set its offset, and the offsets of the halves average.
+* the mirror of a half set its offset, and the offsets of the halves average. No stage follows
+* the mirror because at these slope factors each mirror refers to the input 1.36 times its VT
+* error, and the pMOS pair alone needs 32 um2 a device.
 
 * half A tail, 3 x 3 units for about 24 nA with 36 um2 of matching area
 * A tail that runs faster than the other half moves only one edge of CLK.
