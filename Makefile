@@ -1,29 +1,67 @@
 # tine_osc
 
 PYTHON ?= python3
-CONFIGS := signoff/tine.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := osc idd duty push
 BLOCK_BENCHES := agc bias clksq clkref dettrip detrestore detloop regstart
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: test pytest signoff osc blocks
+.PHONY: test pytest signoff osc blocks start-law crossings layout plots
 
-test: pytest signoff
+test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 
+# Whole macro at tt: every figure beside its limit, met or missed. Exits non-zero only when a
+# simulation gave no figure.
 osc:
-	@for bench in $(MAIN_BENCHES); do \
-	    signoff sim signoff/tine.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
+	-signoff sim signoff/tine.toml $(MAIN_BENCHES) --corner tt --samples 0 --out build/osc
+	@cat build/osc/spec/table.md
+	@! grep -q "not measured" build/osc/spec/table.md
+
+# Balance starts at every corner and Cp, and at the end codes at tt, fitted into bench/start.spice
+START_RUNS := build/start-law
+JOBS ?=
+start-law:
+	-signoff sim signoff/tine.toml osc --corner tt,ss_cold,ff_hot --at cp=1e-12,2e-12,3e-12 $(JOBS) \
+	    --at code=16 --samples 0 --out $(START_RUNS)/corners
+	-signoff sim signoff/tine.toml osc --corner tt --at cp=1e-12,2e-12,3e-12 --at code=0,31 $(JOBS) \
+	    --samples 0 --out $(START_RUNS)/codes
+	$(PYTHON) tools/fit_start.py $(START_RUNS)
+
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_hot,ff_hot_low_supply,ff_cold,ss_cold_passives_low,ff_hot_passives_high
+CROSSING_BENCHES := rneg agc regstart clksq clkref dettrip detrestore detloop push
+crossings: layout
+	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	    $(JOBS) --out build/crossings
+	@cat build/crossings/spec/table.md
 
 blocks:
 	@for bench in $(BLOCK_BENCHES); do \
 	    signoff sim signoff/tine.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
+
+# Drawn cells: each layout/CELL.tcl writes build/gds/CELL.gds
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@echo "== magic $<"
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "$< wrote no $@" >&2; exit 1; }
+
+plots: $(CELLS:%=doc/%.png)
+
+doc/%.png: build/gds/%.gds tools/plot_layout.py
+	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd png=$@ -rd lyp=$(LYP)

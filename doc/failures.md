@@ -103,3 +103,172 @@ with the regulator it was 1.87 MOhm. XD reached the output mirror's gate through
 device's overlap capacitance, which loaded XD with about 0.7 µS at fs, and Cin costs about
 0.25 MOhm more. A 5 pF capacitor on the output mirror's gate recovered part of it (1.95 MOhm);
 Rn at ff_hot with Cp 1 pF is still 1.42 MOhm and stands in the open items.
+
+## Detector restore pair under mismatch
+
+The restore of node N was two pMOS in series with their well on the middle node. Its DC path for
+MID was a pMOS from VM with its gate on G, which at the follower's VSG conducted nearly as much as
+the restore itself and loaded the divider, so N sat 11 to 13 mV below VM
+(`signoff sim signoff/tine.toml detrestore --corner tt`, 2026-12-24). A biased sink on G (tried
+for the wake) then moved the error to +1.9 mV at ss_cold and -2.3 mV at ff_hot.
+
+Fix: one pMOS from VM to N with its well and gate on the midpoint, as in the clock reference, the
+MID path turned off (gate on its drain), G leaked through an off device again, and the N-side
+divider capacitor set to 7.35 um against the stray on MID. restore_dc_error now reads -0.03 to
+0.19 mV over the corners and restore_dc_error_mc -0.04 to 0.26 mV over ten seeds at every corner
+(`signoff sim signoff/tine.toml detrestore --samples 10 --corner tt,ss_cold,ff_hot`).
+
+## Detector trip error: attempts
+
+The trip bench (dettrip) ramps the gate amplitude by 20 mV/ms and takes the amplitude of the
+cycle before AMP_HI rises. Each attempt below was run with
+`signoff sim signoff/tine.toml dettrip --corner tt` (and the corners or `--samples 10` where
+given) on 2026-12-24.
+
+1. Pairs of 64 um2 in the peak detector's OTA (inputs 16/4, loads 8/8, later inputs 8/4) and a
+   6 pF coupling capacitor. The trip moved to +16.5 to +18.6 mV at tt and +13.5 mV at ss_cold.
+   The OTA input loaded N by 4 to 6 %, its larger output node left HOLD 7 mV under the peak of N,
+   and a restore of W/L 1.5 at L=1 drew more than the 20 nA follower could source, which pulled
+   VM down by 9 mV. With loads of 128 um2 the peak loop's phase margin fell to -2 deg.
+2. The OTA tail raised to 600 nA with the 64 um2 pair, and then a 20 nA limit in series with the
+   charge device. HOLD then tracked the peak of N within 2 mV in steady state, but overshot it by
+   17 to 22 mV on the first peaks after the operating point, which the 0.4 nA bleed takes tens of
+   milliseconds to remove. The trip read +14.3 mV at tt.
+3. The first cut's OTA inputs (4/2), loads of 16 um2 (4/4), an 8 pF coupling capacitor, the
+   comparator pairs at 128 um2, followers at 640 um2 and sources of two 2/20 devices in series.
+   Ten seeds give 0.56 to 7.25 mV at tt (sigma 2.2 mV) and 1.39 to 8.04 mV at ff_hot (sigma 2.3);
+   at ss_cold 8 seeds give -0.48 to 6.02 mV and two do not trip inside the ramp. The OTA pair is
+   still the largest part of the spread, and the systematic part (about +3 mV at tt and +5 mV at
+   ff_hot) comes from the OTA's load on N near each peak. This is the state kept.
+
+## Detector wake and operating point at ss_cold
+
+With PD_EN low, VM is not biased and sits near 0.4 V. When PD_EN rises, VM steps up by about
+0.4 V, MID and G follow through their capacitors, and the restore keeps its low off-state current,
+so N is restored only over milliseconds. Restoring N also moves the DC level of XG through the
+coupling capacitor, because the gate's own capacitance is smaller. detwake reads AMP_HI still
+wrong 1.4 ms after enable at 74 mV (tt) and at 86 mV (ff_hot). A sink from NB on G brought G back
+in tens of microseconds but moved the restore's DC error by corner (see above), so it was taken
+out. A keep-alive that holds VM near its enabled level needs a current reference while disabled,
+which the block's ports do not bring.
+
+The operating point with PD_EN low, and the all-zero one, still fail at ss_cold ("Transient op
+failed, timestep too small") in detwake and detstart. Adding a diode on G, or giving MID its old
+DC path, did not help.
+
+## Detector off current
+
+The first cut drew 40 nA at ff_hot with PD_EN low, through minimum-length switches and logic that
+sit across the full supply while disabled. With every such device at L=1, detwake reads 0.055 nA
+at tt and 0.072 nA at ff_hot (`signoff sim signoff/tine.toml detwake --corner tt,ff_hot`).
+
+## Envelope growth set by the simulator's tolerance
+
+At the default reltol of 1e-3 the growth rate of one start (tt, Cp 2 pF, start 0.116, window 1.5
+to 2.3 ms) read -1.84, +5.70 and -6.81 /s at maximum steps of 46, 93 and 185 ns, so the old osc
+bench's 92.96 mV carried an error of several millivolts. The envelope moves by about 1e-5 of its
+amplitude in a cycle, and the default tolerance lets the core's current err by more than that.
+At reltol 1e-4 the same start reads -1.14 /s at 93 ns against -1.01 /s at reltol 1e-5, so the osc
+bench now runs at reltol 1e-4 and a 93 ns step (scratch decks through `signoff sim`, tt,
+2026-12-24).
+
+## Gate amplitude drifting after each move
+
+The first three-window osc bench took the growth from the gate amplitude. After each step of the
+motional resistance the regulator's filter node settles with a time constant of about 0.23 ms,
+and the gate amplitude follows the motional current through a load network whose transfer moves
+with the core's current, so the gate kept creeping by about 1e-3 of its amplitude over a window.
+Two starts at tt then gave 83.97 and 90.98 mV. The growth is now taken from the motional current
+(the voltage across Lm), which moves only with the resonator's energy, and cycles that reach into
+a move are left out; starts of 0.105 and 0.125 then give 94.71 and 94.55 mV (scratch copies of
+the osc deck that took the motional current from the voltage across Rm, tt, Cp 2 pF,
+2026-12-24; the bench reads it across Lm, which a move of Rm does not disturb).
+
+## Detector hold clear stopped the macro's operating point at ss_cold
+
+An nMOS that cleared HOLD to VSS while PD_EN was low made every operating point of the whole
+macro fail at ss_cold (all node voltages NaN, "Transient op failed"), so rneg, osc and duty gave no
+figure there (`signoff sim signoff/tine.toml rneg --corner ss_cold`, 2026-12-24). Neither a
+1 GOhm diagnostic path on any detector node nor other device sizes changed that; removing the
+clear device did. HOLD now keeps its last level while disabled and the bleed lowers it slowly,
+which the trim engine's settling count must cover. rneg at ss_cold is back at 1.69 to 2.52 MOhm.
+
+## Core layout: shared tap rings and the MIM's metal3 keep-out
+
+The first layout of the core stacked MN1, Rb and the replica diodes so that their tap rings
+overlapped and formed one ring. Magic refuses that ("This layer can't abut or partially overlap
+between subcells"), because the ring's tap contacts belong to each device's own cell. The same
+run found the metal3 islands of the XG and XD via stacks too small (met3.6, 0.14 um2 against
+0.24) and 0.2 um from the capacitors' plates, where the rules ask 1.34 um from the MIM layer
+(capm.11) and 0.4 um from a wide plate (met3.3d). The run was
+`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pierce_core.tcl`
+on 2026-12-24, with Magic's DRC at the end of the script (16 errors).
+
+Fix: every device keeps its own ring, 0.3 um from its neighbour's, and short local-interconnect
+straps join the rings. The via stacks carry 0.5 um squares of metal3, and C1 and C2 sit 20.1 um
+from MN1's centre, which leaves 1.42 um from each island to the MIM layer. Magic's DRC and the
+kit's KLayout deck then report no error (`signoff run signoff/pierce_core.toml`).
+
+## Clock comparator: larger mirrors alone could not reach the offset
+
+The first comparator had three 1 x 1 um mirror pairs behind its input pair and an offset of about
+12 mV sigma (`signoff sim signoff/tine.toml clksq --corner tt --samples 10 -j 2 --at amp=55m`,
+duty 39.2 to 60.6 %, at commit 514ed93). The kit's mismatch model gives 5.86 mV um per pfet_01v8
+and 3.36 mV um per nfet_01v8, and at these currents the slope factors are about 2.15 (pMOS) and
+1.58 (nMOS), so an nMOS mirror refers to the input 1.36 times. With every pair at 16 um2 the
+three-mirror form still comes to about 3.7 mV. A trial with 48 um2 loads and 64 um2 pMOS mirrors
+(same bench, tt, 55 mV, 2026-12-24) put the output crossing 3.5 to 4.3 us after XG's and gave a
+skew of 498 ns, because the loads' gates slowed every node.
+
+Fix: one mirror per input pair, in two half comparators with a latch (the next entries).
+
+## Clock comparator: one 5-transistor stage has lopsided edges
+
+A single pMOS pair on one nMOS mirror, with a clamp on its output and a starved inverter after it,
+gave the offset, but its rising and falling edges differed by 36 to 247 ns at the output node over
+the three corners at 55 and 110 mV, and with a 7 x 7 um mirror the duty at 55 mV was 47.5 % at tt
+(the clksq bench with its internal nodes saved, on trial netlists, 2026-12-24). The mirror's diode
+lags more on a falling current than on a rising one, and the output leaves a different rail on
+each edge (near VSS, or the clamp near 1 V).
+
+Fix: half B is the same stage with XG and REF swapped, and each edge of CLK comes from the rising
+output of one half, so the two delays are equal.
+
+## Clock comparator: tail out of headroom at ss_cold
+
+With W/L = 2 input pairs, the two halves' outputs rose 147 and 163 ns apart at ss_cold (55 and
+110 mV) against 31 to 55 ns at the other corners (same trial bench, 2026-12-24). Each tail came
+within about 60 mV of VDD, where its current follows the tail voltage, and that voltage moves only
+while XG is below REF.
+
+Fix: W/L = 8 at the same area (W 16, L 2). The headroom is now 106 to 137 mV at ss_cold.
+
+## Clock comparator: tail charge made the halves unequal
+
+Adding the estimated 30 fF of n-well and wire to each tail raised the skew from 54 to 93 ns to
+100 to 162 ns at the three corners (same trial bench, 2026-12-24). The tail moves only while XG
+is below REF, so its charge to ground is drawn from the XG side of the pair before each rising
+edge, while only the XG device's gate charge is drawn from the REF side before the falling edge.
+
+Fix: a 32 fF MIM capacitor from each tail to XG makes the two charges equal, and the output
+inverter's nMOS starve was halved. The skew is 13 to 43 ns.
+
+## Clock comparator: the latch followed the other half's slow edge
+
+With the latch loads starved to 10 or 20 nA, or with a lower latch threshold, the duty moved 1.06
+to 2.99 % per mV of offset in one input pair at ss_cold against 0.48 % before (trial netlist with a
+DC source in series with the gate, 2026-12-24). The falling output of the other half still held
+its latch input on, so an edge of CLK waited for that slower and more offset-sensitive edge.
+
+Fix: latch loads of 100 nA and inputs of 0.6 x 0.6 um, so that a rising output flips the latch by
+itself.
+
+## Clock reference did not start from zero
+
+After a supply ramp with every node at 0 V, REF was still 235 mV below the mean of XG after 1.2 ms
+at tt and 470 mV at ss_cold (`signoff sim signoff/tine.toml clkref --corner tt --at powerup=1 -j 2`
+on the trial netlist, 2026-12-24). VG rose with M through xcgate, and the only paths that set VG and
+M are a diode and a pMOS of some GOhm, so xpr stayed off for milliseconds.
+
+Fix: a power-on circuit ties VG to VSS and M and REF to XG for the first 55 to 70 us and releases
+them over the next 60 to 120 us. REF now settles within 1 mV in 176 to 408 us.
