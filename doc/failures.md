@@ -272,3 +272,33 @@ M are a diode and a pMOS of some GOhm, so xpr stayed off for milliseconds.
 
 Fix: a power-on circuit ties VG to VSS and M and REF to XG for the first 55 to 70 us and releases
 them over the next 60 to 120 us. REF now settles within 1 mV in 176 to 408 us.
+
+## Trim DAC layout: tap ends, unused gate contacts and a tap strap
+
+The first drafts of layout/trim_dac.tcl, run in Magic with its DRC check at the end
+(`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`, 2026-12-24),
+reported 8 and then 32 errors. The tap strips' metal1 enclosed their mcon by only 0.03 um at the
+strips' ends (met1.5). The switches and inverters carried gate contacts at both ends, and the
+unused ones were metal1 islands under the minimum area (met1.6). The strap from the array's tap
+ring to the first switch ring passed 0.03 um from a row tap, whose local interconnect runs 0.08 um
+past the ring (li.3).
+
+Fix: metal1 reaches 0.06 um past every tap's contact row, each periphery device is generated with
+only its wired gate contact (botc 0 or topc 0), and the strap continues a row tap's own line. Note
+that the kit's generator centres a device again when a gate contact is dropped, which moved every
+terminal by 0.155 to 0.18 um and gave 140 met1.2 errors until the wiring followed. Magic's DRC and
+the kit's KLayout deck then report no error (`signoff run signoff/trim_dac.toml`).
+
+## Trim DAC: the ratio at VA's level is not the unit count
+
+The first bench/dac_keff.sp held VA near its level in the regulator (VDD - 0.76 V) and read the
+ratio 6.2 % (ss_cold), 8.9 % (tt) and 11.2 % (ff_hot) above (base + legs - code)/diode at code 0,
+and a little more at codes 16 and 31 (`signoff sim` of the bench on the schematic, 2026-12-24).
+The base and leg units sit at 0.86 to 1.22 V of drain voltage against 0.30 to 0.43 V on the diode
+units, and at L = 4 um the drain still raises a weak-inversion current by about 13 % per volt. A
+row on that figure cannot tell one missing unit (1.5 to 3.3 %) from the corner spread.
+
+Fix: the row reads the ratio with VA held at VD2's level, where the unit counts alone set it
+(0.08 to 0.17 % at the three corners), and the bench still prints the ratio at VA's level as
+drain_gain_code0_pct, drain_gain_code16_pct and drain_gain_code31_pct. The regulator's real K_eff
+is therefore 6 to 12 % above the count and rises with the supply.
