@@ -8,12 +8,13 @@ regexp -line {^DIODE_UNITS = (\d+)} $generator -> diode_units
 regexp -line {^BASE_UNITS = (\d+)} $generator -> base_units
 regexp -line {^BITS = (\d+)} $generator -> bits
 
-# Unit pitch, and the pitch from the active array to its dummy ring, in um
+# Set the pitches, in um. The dummy columns sit 0.6 um further out, which leaves room for the VA
+# and VD2 columns beside the array.
 set pitch_x 5.0
 set pitch_dummy 5.6
 set track_pitch 0.63
 
-# The row pitch follows from the tracks; a guess sizes the array
+# Guess the row pitch to size the array; the leg tracks set the real one
 set pitch_guess 3.0
 
 # Make a kit device and return its cell
@@ -81,7 +82,7 @@ for {set columns 5} {$columns <= 21} {incr columns} {
     set rows [expr {($active + $columns - 1) / $columns}]
     for {} {$rows <= $active} {incr rows} {
         set spares [expr {$rows * $columns - $active}]
-        if {$spares % 2 == 0 && $spares / 2 <= $columns} break
+        if {$spares % 2 == 0 && $spares / 2 < $columns} break
     }
     set cost [list [expr {$rows * $columns}] [expr {abs($columns * $pitch_x - $rows * $pitch_guess)}]]
     if {$best eq {} || [lindex $cost 0] < [lindex $best 0]
@@ -93,13 +94,13 @@ lassign $best - - rows columns
 set spares [expr {$rows * $columns - $active}]
 puts "trim_dac: $diode_units diode, $base_units base and $legs leg units in $rows rows of $columns, $spares spares"
 
-# Group of each unit: diode, base, leg0 to leg4
+# List the groups with their unit counts
 set counts [list diode $diode_units base $base_units]
 for {set bit 0} {$bit < $bits} {incr bit} {
     lappend counts leg$bit [expr {1 << $bit}]
 }
 
-# Spares take the ends of the outer rows, point-symmetric about the centre
+# Put the spares at the ends of the outer rows, point-symmetric about the centre
 proc mirror {row column} {
     global rows columns
     return [list [expr {$rows - 1 - $row}] [expr {$columns - 1 - $column}]]
@@ -111,7 +112,7 @@ for {set index 0} {$index < $spares / 2} {incr index} {
     set group($row,$column) spare
 }
 
-# Odd units go to the centre and the mirrored pairs nearest it
+# Put the odd units at the centre and on the mirrored pairs nearest it
 set singles {}
 foreach {name count} $counts {
     if {$count % 2} {lappend singles $name}
@@ -135,8 +136,11 @@ while {[llength $singles]} {
     set free [lrange $free 1 end]
     lassign [mirror $row $column] mrow mcolumn
     set group($row,$column) [lindex $singles 0]
-    set group($mrow,$mcolumn) [lindex $singles end]
-    set singles [lrange $singles 1 end-1]
+    if {$mrow != $row || $mcolumn != $column} {
+        set group($mrow,$mcolumn) [lindex $singles 1]
+        set singles [lrange $singles 1 end]
+    }
+    set singles [lrange $singles 1 end]
 }
 
 # Interleave the pairs: each group's pairs spread evenly along the lower half, row by row
@@ -198,7 +202,7 @@ foreach {name count} $counts {
     puts "trim_dac: $name centroid off the centre by $offset_x, $offset_y um"
 }
 
-# Places of the units, with the dummy ring at rows and columns -1 and the count
+# Find a unit's centre; the dummy ring is row and column -1 and the count
 proc unit_x {column} {
     global pitch_x pitch_dummy columns
     if {$column < 0} {return 0.0}
@@ -210,7 +214,7 @@ proc unit_y {row} {
     return [expr {($row + 1) * $pitch_y}]
 }
 
-# Net columns: VA left of the array, VD2 right of it, the leg trunks beyond the tap ring
+# Set the net columns: VA left of the array, VD2 right of it, the leg trunks beyond the tap ring
 set va_x [expr {[unit_x 0] - 2.8}]
 set vd2_x [expr {[unit_x [expr {$columns - 1}]] + 2.8}]
 set ring_left [expr {[unit_x -1] - 2.96}]
@@ -221,7 +225,7 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     set trunk_x($bit) [expr {$ring_right + 1.2 + $bit * 0.6}]
 }
 
-# Units, with their gates at the top; every unit has its drain on the left
+# Place the units, each with its drain on the left and its gate contact on top
 set unit [device nfet_01v8 w 1 l 4 nf 1 guard 0 topc 1 botc 0]
 set count 0
 for {set row -1} {$row <= $rows} {incr row} {
@@ -261,7 +265,7 @@ for {set row -1} {$row <= $rows} {incr row} {
     }
 }
 
-# Tap under every row, joined by the ring
+# Draw a tap under every row, and the ring that joins them
 for {set row -1} {$row <= $rows} {incr row} {
     set y [unit_y $row]
     tap $ring_left [expr {$y - 1.1}] $ring_right [expr {$y - 0.93}]
@@ -270,7 +274,7 @@ tap $ring_left $ring_bottom [expr {$ring_left + 0.17}] $ring_top
 tap [expr {$ring_right - 0.17}] $ring_bottom $ring_right $ring_top
 tap $ring_left [expr {$ring_top - 0.17}] $ring_right $ring_top
 
-# Row wiring: gate bus (VD2), drain line (VA) and leg tracks
+# Wire each row: gate bus (VD2), drain line (VA) and leg tracks
 for {set row 0} {$row < $rows} {incr row} {
     set y [unit_y $row]
     set first {}
@@ -297,7 +301,9 @@ for {set row 0} {$row < $rows} {incr row} {
         via via1 $end [expr {$y + 0.62}]
         rect m2 [expr {$end - 0.13}] [expr {$y + 0.44}] [expr {$vd2_x + 0.2}] [expr {$y + 0.8}]
     }
-    rect m2 [expr {$va_x - 0.2}] [expr {$y - 0.08}] [expr {[unit_x $last_va] - 2.015}] [expr {$y + 0.28}]
+    if {$last_va ne {}} {
+        rect m2 [expr {$va_x - 0.2}] [expr {$y - 0.08}] [expr {[unit_x $last_va] - 2.015}] [expr {$y + 0.28}]
+    }
     foreach name $slots($row) {
         set track [expr {$y - 0.45 - [lsearch $slots($row) $name] * $track_pitch}]
         set bit [string range $name 3 end]
@@ -308,12 +314,12 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 
-# VA and VD2 columns, out through the top of the ring
+# Run the VA and VD2 columns out through the top of the ring
 set top_out [expr {$ring_top + 1.0}]
 rect m2 [expr {$va_x - 0.2}] [expr {[unit_y 0] - 0.08}] [expr {$va_x + 0.2}] $top_out
 rect m2 [expr {$vd2_x - 0.2}] [expr {[unit_y 0] + 0.44}] [expr {$vd2_x + 0.2}] $top_out
 
-# Switches and bit inverters beside the trunks, one bit to a 6.2 um slice
+# Place the switches and bit inverters beside the trunks, one bit to a 6.2 um slice
 set switch [device nfet_01v8 w 2 l 0.5 nf 1 botc 0 viagr 100]
 set inverter_n [device nfet_01v8 w 0.42 l 0.15 nf 1 botc 0 viagr 100]
 set inverter_p [device pfet_01v8 w 0.42 l 0.15 nf 1 topc 0 viagr 100]
@@ -330,40 +336,40 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     place $inverter_n invn$bit 0 $inverter_x $n_y
     place $inverter_p invp$bit 0 $inverter_x $p_y
 
-    # Leg trunk to the switch's drain
-    set drain_y [expr {$switch_y - 0.155}]
-    set low [expr {min($drain_y, [tcl::mathfunc::min {*}$track_ys($bit)])}]
-    set high [expr {max($drain_y, [tcl::mathfunc::max {*}$track_ys($bit)])}]
+    # Join the leg's trunk to the switch's drain
+    set switch_terminal_y [expr {$switch_y - 0.155}]
+    set low [expr {min($switch_terminal_y, [tcl::mathfunc::min {*}$track_ys($bit)])}]
+    set high [expr {max($switch_terminal_y, [tcl::mathfunc::max {*}$track_ys($bit)])}]
     rect m2 [expr {$trunk_x($bit) - 0.15}] [expr {$low - 0.19}] [expr {$trunk_x($bit) + 0.15}] [expr {$high + 0.19}]
-    via via1 $trunk_x($bit) $drain_y
-    rect m1 [expr {$trunk_x($bit) - 0.18}] [expr {$drain_y - 0.13}] [expr {$switch_x - 0.28}] [expr {$drain_y + 0.13}]
+    via via1 $trunk_x($bit) $switch_terminal_y
+    rect m1 [expr {$trunk_x($bit) - 0.18}] [expr {$switch_terminal_y - 0.13}] [expr {$switch_x - 0.28}] [expr {$switch_terminal_y + 0.13}]
 
-    # Sources to the rings
-    set n_drain_y [expr {$n_y - 0.155}]
-    set p_drain_y [expr {$p_y + 0.18}]
-    rect m1 [expr {$switch_x + 0.28}] [expr {$drain_y - 0.1}] [expr {$switch_x + 1.08}] [expr {$drain_y + 0.1}]
-    rect m1 [expr {$inverter_x + 0.105}] [expr {$n_drain_y - 0.1}] [expr {$inverter_x + 0.905}] [expr {$n_drain_y + 0.1}]
-    rect m1 [expr {$inverter_x + 0.105}] [expr {$p_drain_y - 0.1}] [expr {$inverter_x + 0.905}] [expr {$p_drain_y + 0.1}]
+    # Tie the sources to their rings
+    set n_terminal_y [expr {$n_y - 0.155}]
+    set p_terminal_y [expr {$p_y + 0.18}]
+    rect m1 [expr {$switch_x + 0.28}] [expr {$switch_terminal_y - 0.1}] [expr {$switch_x + 1.08}] [expr {$switch_terminal_y + 0.1}]
+    rect m1 [expr {$inverter_x + 0.105}] [expr {$n_terminal_y - 0.1}] [expr {$inverter_x + 0.905}] [expr {$n_terminal_y + 0.1}]
+    rect m1 [expr {$inverter_x + 0.105}] [expr {$p_terminal_y - 0.1}] [expr {$inverter_x + 0.905}] [expr {$p_terminal_y + 0.1}]
 
-    # Inverter output to the switch's gate
-    via via1 [expr {$inverter_x - 0.22}] $n_drain_y
-    via via1 [expr {$inverter_x - 0.22}] $p_drain_y
-    rect m2 [expr {$inverter_x - 0.75}] [expr {$n_drain_y - 0.18}] [expr {$inverter_x - 0.09}] [expr {$n_drain_y + 0.18}]
-    rect m2 [expr {$inverter_x - 0.75}] [expr {$p_drain_y - 0.18}] [expr {$inverter_x - 0.09}] [expr {$p_drain_y + 0.18}]
-    rect m2 [expr {$inverter_x - 0.75}] [expr {$n_drain_y - 0.18}] [expr {$inverter_x - 0.49}] [expr {$p_drain_y + 0.18}]
+    # Wire the inverter's output to the switch's gate
+    via via1 [expr {$inverter_x - 0.22}] $n_terminal_y
+    via via1 [expr {$inverter_x - 0.22}] $p_terminal_y
+    rect m2 [expr {$inverter_x - 0.75}] [expr {$n_terminal_y - 0.18}] [expr {$inverter_x - 0.09}] [expr {$n_terminal_y + 0.18}]
+    rect m2 [expr {$inverter_x - 0.75}] [expr {$p_terminal_y - 0.18}] [expr {$inverter_x - 0.09}] [expr {$p_terminal_y + 0.18}]
+    rect m2 [expr {$inverter_x - 0.75}] [expr {$n_terminal_y - 0.18}] [expr {$inverter_x - 0.49}] [expr {$p_terminal_y + 0.18}]
     set gate_y [expr {$switch_y + 1.12}]
     via via1 $switch_x $gate_y
     rect m2 [expr {$switch_x - 0.13}] [expr {$gate_y - 0.18}] [expr {$inverter_x - 0.49}] [expr {$gate_y + 0.18}]
 
-    # Inverter input out to the edge (TRIMn)
+    # Bring the inverter's input out to the edge (TRIMn)
     set trim_y [expr {$base_y + 2.69}]
     rect m1 [expr {$inverter_x - 0.145}] [expr {$n_y + 0.215}] [expr {$inverter_x + 0.145}] [expr {$p_y - 0.235}]
     via via1 $inverter_x $trim_y
     rect m2 [expr {$inverter_x - 0.13}] [expr {$trim_y - 0.18}] $edge_x [expr {$trim_y + 0.18}]
     pin TRIM$bit metal2 [expr {$edge_x - 0.36}] [expr {$trim_y - 0.18}] $edge_x [expr {$trim_y + 0.18}]
 
-    # Wells to VDD, rings to the next bit's and to the array's tap (VSS)
-    rect m1 [expr {$inverter_x + 0.675}] [expr {$p_drain_y - 0.2}] [expr {$vdd_x + 0.2}] [expr {$p_drain_y + 0.2}]
+    # Tie the well ring to VDD, and the substrate rings to the next bit's and the array's (VSS)
+    rect m1 [expr {$inverter_x + 0.675}] [expr {$p_terminal_y - 0.2}] [expr {$vdd_x + 0.2}] [expr {$p_terminal_y + 0.2}]
     rect li [expr {$switch_x + 0.88}] [expr {$n_y - 0.1}] [expr {$inverter_x - 0.705}] [expr {$n_y + 0.1}]
     if {$bit > 0} {
         rect li [expr {$switch_x - 0.7}] [expr {$switch_y - 6.2 + 1.6}] [expr {$switch_x - 0.4}] [expr {$switch_y - 1.6}]
