@@ -1,7 +1,10 @@
 * Trim DAC alone: K_eff at three codes
 
 .param code=0 id2=20n va_set={vdd-0.76}
+
+* Unit counts of tools/gen_trim_dac.py, which the row holds the drawn cell to
 .csparam diode_units=30 base_units=36
+
 .include netlist/trim_dac.spice
 
 * DAC under test
@@ -13,8 +16,8 @@ id2 VDD d2in {id2}
 rd2 VDD d2in 10G
 vmd2 d2in VD2 0
 
-* VA through 100 kOhm, first near its level in the regulator (1.04 V at tt, 0.79 V at ss_cold,
-* 1.32 V at ff_hot), then at VD2's level
+* VA through 100 kOhm, first at VDD - 0.76 V, near its start-up level in the regulator (1.04 V at
+* tt, 0.79 V at ss_cold, 1.32 V at ff_hot), then at VD2's level
 vva vas 0 {va_set}
 rva vas VA 100k
 
@@ -41,6 +44,7 @@ let va_op = v(vdd) - 0.76
 set va_op = "$&va_op"
 set vd2_level = "$&v(vd2)"
 
+* Measure each code at both drain levels
 foreach value 0 16 31
   alterparam code = $value
 
@@ -54,7 +58,8 @@ foreach value 0 16 31
   set gain$value = "$&gain"
   set ratio_op = "$&ratio_op"
 
-  * Ratio with both drains at VD2's level, where the counts alone set it
+  * Ratio with both drains at VD2's level, where the counts alone set it. The second run makes
+  * up for the drop across rva.
   alterparam va_set = $vd2_level
   reset
   op
