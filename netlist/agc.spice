@@ -94,13 +94,14 @@ xsu t1g po VA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4
 * Filter pseudo-resistor, VD2 to VNG
 * Its gate is a replica diode above VD2 at the trickle current, so R = UT/I tracks IBIAS. The
 * filter feeds the output mirror only. The trim DAC mirrors VD2 directly, because a filter inside
-* the bias loop is slowed by its positive feedback to about 1 ms near the set point.
-xrepf grf grf VD2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpf1 VD2 grf VNG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the bias loop is slowed by its positive feedback to about 1 ms near the set point. The pair is
+* 4 um2 each, so that mismatch moves tau_f by about 10 %.
+xrepf grf grf VD2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpf1 VD2 grf VNG VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Filter capacitor
-* 1.9 pF with the output units' gates gives tau_f of 0.22 ms at ff_hot
-xcf VNG VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* 2.8 pF with the output units' gates gives tau_f of 0.26 ms at ff_hot
+xcf VNG VSS sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 
 * Output mirror, M = 60
 * 15 units against T2's 30 copy half of I2 into a one-unit pMOS diode, and 120 fingers of that
