@@ -44,4 +44,4 @@ Run: `signoff run signoff/trim_dac.toml`, commit of 2026-12-24 that drew the cel
 | VD2 | 222 fF: 170 fF to VSS, 32 fF to VA, 20 fF to the leg sources |
 | leg sources | 10 fF (leg 0) to 85 fF (leg 4) |
 
-The macro's rows now run on the extracted DAC. rneg (`signoff sim signoff/tine.toml rneg --corner tt -j 2`, same commit) reads 2.120, 2.401 and 2.049 MOhm at Cp 1, 2 and 3 pF, against 2.120, 2.401 and 2.049 MOhm with the DAC's schematic and the core extracted, so the DAC's wiring moves it by less than 0.1 kOhm. With every block as a schematic (`--schematic`) it reads 2.091, 2.418 and 2.076 MOhm; that difference comes from the drawn core.
+The macro's rows now run on the extracted DAC. rneg (`signoff sim signoff/tine.toml rneg --corner tt -j 2`, on the merge of the regulator's filter change, 2026-12-24) reads 2.119, 2.401 and 2.049 MOhm at Cp 1, 2 and 3 pF. With the DAC's schematic and the core still extracted it reads the same to within 0.1 kOhm, so the DAC's wiring does not move it. With every block as a schematic (`--schematic`) it reads 2.091, 2.418 and 2.076 MOhm, and that difference comes from the drawn core.
