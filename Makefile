@@ -61,6 +61,9 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "$< wrote no $@" >&2; exit 1; }
 
+# The DAC's drawing reads its unit counts from the generator
+build/gds/trim_dac.gds: tools/gen_trim_dac.py
+
 plots: $(CELLS:%=doc/%.png)
 
 doc/%.png: build/gds/%.gds tools/plot_layout.py
