@@ -1,4 +1,6 @@
 * Vittoz amplitude regulator
+* Drawn in layout/agc.tcl: the wiring comes from the extraction, so this schematic holds no wire
+* estimates.
 
 .subckt agc XG XD VNG VA VD2 IAGC VDD VSS
 
@@ -17,7 +19,8 @@ xt1d VA t1g VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 * Ripple capacitor on VA
 * absorbs T1's current pulses, so T2's gate moves about 10 mV at fs. It is also the dominant pole
 * of T1's diode loop through R1.
-xc3 VA VDD sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
+* Drawn 22.2 um tall like xcin, as are xcf and xcpo, with the area of a 54.8 um square
+xc3 VA VDD sky130_fd_pr__cap_mim_m3_1 w=135.27 l=22.2
 
 * Reference device T2, K = 1, bulk on VDD
 * The trim DAC's mirror ratio sets K_eff alone. T2's source drop acts on its current as
@@ -67,12 +70,14 @@ xrd23 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * Its well m1 and gate g1 follow half of T1's gate swing, so source and drain are exchangeable and
 * R1 conducts 2*Is*sinh(V/2UT) whatever its threshold. About 0.2 uS puts the pole of T1's gate
 * near 30 kHz, which T1's diode loop needs for its phase margin; XG loses about 0.15 uS to it.
-xr1 t1g g1 VA m1 sky130_fd_pr__pfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=145.58 ps=145.58
+* Drawn as eight fingers, with t1g on the four inner strips and VA on the five others.
+xr1 t1g g1 VA m1 sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 
 * Well divider
-* xca carries m1's 30 fF to ground beside xcb, so m1 sits at half of T1's gate swing. Each fF
-* that the layout adds to m1 moves R1's DC error by about 0.06 mV.
-xca m1 t1g sky130_fd_pr__cap_mim_m3_1 w=11.05 l=11.05
+* xca carries m1's extracted strays beside xcb (26 fF to VSS, 14 fF to VA and 16 fF to t1g), so
+* m1 sits at half of T1's gate swing. Each fF that the layout adds to m1 moves R1's DC error by
+* about 0.05 mV.
+xca m1 t1g sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 xcb m1 VA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Well DC path, well under 1 nS against 0.3 uS of the divider at fs
@@ -101,7 +106,7 @@ xpf1 VD2 grf VNG VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 
 * Filter capacitor
 * 2.8 pF with the output units' gates gives tau_f of 0.26 ms at ff_hot
-xcf VNG VSS sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+xcf VNG VSS sky130_fd_pr__cap_mim_m3_1 w=61.67 l=22.2
 
 * Output mirror, M = 60
 * 15 units against T2's 30 copy half of I2 into a one-unit pMOS diode, and 120 fingers of that
@@ -127,7 +132,7 @@ xout XD po VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=4 nf=120 ad=17.4 as=17.4 pd=1
 * Output gate decoupling
 * XD reaches po through xout's 40 fF of overlap, and po drives 27 uS of output, which loads XD with
 * about 0.7 uS at fs; 5 pF on po cuts that to 0.15 uS
-xcpo po VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcpo po VDD sky130_fd_pr__cap_mim_m3_1 w=112.61 l=22.2
 
 * Trickle and replica currents
 * One copy feeds about 0.3 nA through the filter's replica into VD2, which also starts the loop
@@ -136,15 +141,5 @@ xcpo po VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xtrk grf IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtg ngd IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xngd ngd ngd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Wire estimates
-* m1 also carries R1's well (about 150 um2) and xcg's bottom plate; t1g carries xca's
-cwt1g t1g VSS 8f
-cwvs2 vs2 VSS 5f
-cwva VA VSS 5f
-cwvng VNG VSS 5f
-cwpo po VSS 5f
-cwg1 g1 VSS 3f
-cwm1 m1 VSS 30f
 
 .ends agc
