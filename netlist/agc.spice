@@ -74,7 +74,7 @@ xrd23 vs2 IAGC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xr1 t1g g1 VA m1 sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 
 * Well divider
-* xca carries m1's extracted strays beside xcb (26 fF to VSS, 14 fF to VA and 16 fF to t1g), so
+* xca carries m1's extracted strays beside xcb (26 fF to VSS, 14 fF to VA and 17 fF to t1g), so
 * m1 sits at half of T1's gate swing. Each fF that the layout adds to m1 moves R1's DC error by
 * about 0.05 mV.
 xca m1 t1g sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5

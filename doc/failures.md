@@ -302,3 +302,37 @@ Fix: the row reads the ratio with VA held at VD2's level, where the unit counts 
 (0.08 to 0.17 % at the three corners), and the bench still prints the ratio at VA's level as
 drain_gain_code0_pct, drain_gain_code16_pct and drain_gain_code31_pct. The regulator's real K_eff
 is therefore 6 to 12 % above the count and rises with the supply.
+
+## Regulator layout: draft rule errors and open verticals
+
+The drafts of layout/agc.tcl, run in Magic with its DRC check at the end
+(`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/agc.tcl`,
+2026-12-24), reported n-well notches under 1.27 um where a generated device's well stood above
+the drawn well (nwell.2a), tap diffusion too close to the gates and diffusion of the next row
+(poly.5, diff/tap.3) and an n-tap too near the well's edge (diff/tap.10). The first match
+(`signoff extract signoff/agc.toml agc`) split ngd, grf, g1 and the trickle gates of IAGC, because
+the metal1 lines at the sides of the arrays had no via to the metal2 lines that end on them.
+
+Fix: every drawn well reaches the top of the generated ones, the taps grow their diffusion only
+along their length as the kit's substrate contact does and sit 0.45 um from the diffusion, and
+every side line gets a via at each track that ends on it.
+
+## Regulator layout: latch-up distance in the degeneration array
+
+The first `signoff run signoff/agc.toml` (2026-12-24) failed Magic's LU.3 rule: the trickle row at
+the top of the degeneration array was more than 15 um of p-diffusion from the only n-tap, which
+lay under the array.
+
+Fix: a second n-tap strip above the trickle row, joined to the array's VDD line.
+
+## Regulator layout: R1's DC error after extraction
+
+With the regulator extracted, R1's DC error read -0.944 mV at tt, -0.756 mV at ss_cold and
+-1.149 mV at ff_hot against at most 1 mV
+(`signoff sim signoff/tine.toml agc --corner tt,ss_cold,ff_hot -j 2`, 2026-12-24), where the
+schematic with its wire estimates read 0.070, 0.298 and -0.138 mV. The extraction puts 26 fF from
+R1's well m1 to VSS, 14 fF to VA and 17 fF to t1g, and the divider no longer set m1 at half of
+T1's gate swing.
+
+Fix: xca from 11.05 to 11.5 um (about 21 fF more), measured at 11.45 um first (-0.066 mV at tt,
+-0.321 mV at ff_hot). The error now reads 0.058, 0.390 and -0.236 mV.
