@@ -67,4 +67,6 @@ rneg at Cp 1, 2 and 3 pF, with the regulator, core and DAC extracted, against ev
 | ss_cold | 2.313, 2.415, 2.001 | 2.255, 2.500, 2.120 |
 | ff_hot | 1.787, 2.073, 1.808 | 1.775, 2.120, 1.850 |
 
+Note that the extraction keeps the output device's 120 fingers as 120 devices, so a transient of the macro costs more. regstart takes 140 s of CPU at tt with the extracted regulator against 91 s with its schematic, the core and the DAC extracted in both (`signoff sim signoff/tine.toml regstart --corner tt -j 2`, the second run with the regulator's layout key taken out for the measurement). The osc bench was not timed.
+
 Runs: `signoff sim signoff/tine.toml rneg --corner tt,ss_cold,ff_hot -j 2` with and without `--schematic`, `signoff sim signoff/tine.toml agc --corner tt,ss_cold,ff_hot -j 2` and `signoff sim signoff/tine.toml regstart agc --corner tt -j 2`, on the same commit.
