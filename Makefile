@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: test pytest signoff osc blocks start-law crossings layout plots
+.PHONY: test pytest signoff osc blocks start-law crossings trim-step layout plots
 
 test: layout pytest signoff
 
@@ -35,7 +35,7 @@ start-law:
 	-signoff sim signoff/tine.toml osc --corner tt,ss_cold,ff_hot --at cp=1e-12,2e-12,3e-12 $(JOBS) \
 	    --at code=16 --samples 0 --out $(START_RUNS)/corners
 	-signoff sim signoff/tine.toml osc --corner tt --at cp=1e-12,2e-12,3e-12 --at code=0,31 $(JOBS) \
-	    --samples 0 --out $(START_RUNS)/codes
+	    --at temp=27 --samples 0 --out $(START_RUNS)/codes
 	$(PYTHON) tools/fit_start.py $(START_RUNS)
 
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI
@@ -45,6 +45,17 @@ crossings: layout
 	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    $(JOBS) --out build/crossings
 	@cat build/crossings/spec/table.md
+
+# Amplitude step between two neighbouring codes near 80 mV at tt and Cp 2 pF
+STEP_CODES ?= 12,13
+trim-step:
+	@mkdir -p build
+	-signoff sim signoff/tine.toml osc --corner tt --at cp=2e-12 --at code=$(STEP_CODES) --at temp=27 \
+	    --samples 0 $(JOBS) --out build/trim-step | tee build/trim-step.log
+	@sed -n 's/^osc tt code=\([0-9.]*\).* amp_mv=\([-0-9.e+]*\).*/\1 \2/p' build/trim-step.log | sort -n | \
+	    awk '{code[NR] = $$1; amp[NR] = $$2} \
+	    END {if (NR != 2) {print "trim-step: no amplitude at both codes" > "/dev/stderr"; exit 1} \
+	    printf "trim-step: code %d %.2f mV, code %d %.2f mV, step %.2f mV\n", code[1], amp[1], code[2], amp[2], amp[1] - amp[2]}'
 
 blocks:
 	@for bench in $(BLOCK_BENCHES); do \

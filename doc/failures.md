@@ -336,3 +336,63 @@ T1's gate swing.
 
 Fix: xca from 11.05 to 11.5 um (about 21 fF more), measured at 11.45 um first (-0.066 mV at tt,
 -0.321 mV at ff_hot). The error now reads 0.058, 0.390 and -0.236 mV.
+
+## Regulator: trim legs nearly off at ss_cold
+
+With each leg's pMOS switch between VA and the leg's drains, codes 0, 16 and 31 gave 0.71, 0.71
+and 0.68 uA of start-up current at ss_cold (`signoff sim signoff/tine.toml agc --corner ss_cold
+--at code=0,16,31 -j 2`, trial netlist, 2026-12-24). VA sits only 0.83 V above VSS there, so a
+switch whose gate goes to VSS sees about 0.83 V, near the pMOS threshold of that corner.
+
+Fix: an nMOS switch between each leg's sources and VSS, driven from a bit inverter, so that it
+sees the whole supply. The codes now give 1.48, 1.20 and 0.68 uA at ss_cold.
+
+## Regulator: narrow copies carried several times their share
+
+The trickle into VD2 and the sink of R1's replica were 0.42 um wide copies of the 2 um wide IAGC
+diode, planned at 0.26 nA. The agc bench's operating point showed 1.9 nA in each (`signoff sim
+signoff/tine.toml agc --corner tt --at code=31 -j 2` with the device currents shown, trial netlist,
+2026-12-24). Neither current scales with I2, so together they raised K_eff by 16 % at code 31 and
+put a floor of about 80 nA under the regulated output.
+
+Fix: both copies keep the diode's 2 um width and take L = 8 um. They now carry 0.29 and 0.30 nA.
+
+## Regulator: R1's replica sink out of headroom at ss_cold
+
+R1's gate g1 sat 15 mV above VSS at ss_cold, because VA is 0.78 V there and the replica diode
+below it needed 0.76 V at 1.9 nA. The sink then ran in triode, and R1's DC error was -5.8 mV
+(`signoff sim signoff/tine.toml agc --corner ss_cold -j 2`, trial netlist, 2026-12-24).
+
+Fix: the replica is 4 by 0.5 um at 0.3 nA, about 0.07 nA a square, which leaves the sink 0.16 V.
+
+## Regulator: a filter inside the bias loop settled in milliseconds
+
+With the trim DAC's units on the filtered node VNG, the output current after an 80 mV step at
+code 16 was 0.53 uA at 1.6 ms against 0.38 uA at 6 ms (a trial version of the agcstep bench
+at tt on the trial netlist, 2026-12-24), although the filter alone has a time constant
+of 0.23 ms. The bias loop is a positive feedback loop whose gain approaches one near the set
+point, which slows the filter's pole by the same factor, here about five.
+
+Fix: the DAC mirrors VD2 directly and the filter feeds the output mirror only. The output now
+settles within 3 % in 1 ms at code 16 (tt).
+
+## Regulator: T1's diode loop rang with a slow R1
+
+With R1 at 35 nS, chosen to take its loss off XG, and the DAC on VD2, the output current at
+code 16 swung between 0.14 and 0.41 uA for milliseconds after the 80 mV step, and at code 0 it
+kept a small limit cycle (trial agcstep bench at tt and ss_cold, trial netlist, 2026-12-24). T1's
+diode loop has its dominant pole on VA (6 pF against T1's 1.5 uS) and a second pole where R1
+charges T1's gate (1.2 pF), which then sat at 4 kHz.
+
+Fix: R1 is 72 um wide, about 0.2 uS, which puts the second pole near 30 kHz. It costs Rn about
+0.03 MOhm at ff_hot with Cp 1 pF (rneg, trial netlist).
+
+## Regulator: a stronger sensor drove the drain into clipping at Cp 1 pF
+
+With Cin raised to 2 pF and K_eff raised to match, codes 0 and 31 both settled near 60 mV at Cp
+1 pF on a trial balance deck that drives the motional current as a sine (tt, trial netlist,
+2026-12-24), and the drain swung from 0.42 to 1.78 V. The regulator then held the start-up current up to about 60 mV, and the Pierce gain at
+Cp 1 pF (about 20) limited the amplitude at the drain instead of the regulator, so the trim lost
+its effect at Cp 1 pF.
+
+Fix: Cin back at 1 pF, and the K_eff range set from the staircase runs.
