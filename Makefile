@@ -23,7 +23,7 @@ signoff: layout
 
 # Whole macro at tt: every figure beside its limit, met or missed. Exits non-zero only when a
 # simulation gave no figure.
-osc:
+osc: layout
 	-signoff sim signoff/tine.toml $(MAIN_BENCHES) --corner tt --samples 0 --out build/osc
 	@cat build/osc/spec/table.md
 	@! grep -q "not measured" build/osc/spec/table.md
@@ -31,7 +31,7 @@ osc:
 # Balance starts at every corner and Cp, and at the end codes at tt, fitted into bench/start.spice
 START_RUNS := build/start-law
 JOBS ?=
-start-law:
+start-law: layout
 	-signoff sim signoff/tine.toml osc --corner tt,ss_cold,ff_hot --at cp=1e-12,2e-12,3e-12 $(JOBS) \
 	    --at code=16 --samples 0 --out $(START_RUNS)/corners
 	-signoff sim signoff/tine.toml osc --corner tt --at cp=1e-12,2e-12,3e-12 --at code=0,31 $(JOBS) \
@@ -48,7 +48,7 @@ crossings: layout
 
 # Amplitude step between two neighbouring codes near 80 mV at tt and Cp 2 pF
 STEP_CODES ?= 12,13
-trim-step:
+trim-step: layout
 	@mkdir -p build
 	-signoff sim signoff/tine.toml osc --corner tt --at cp=2e-12 --at code=$(STEP_CODES) --at temp=27 \
 	    --samples 0 $(JOBS) --out build/trim-step | tee build/trim-step.log
@@ -57,7 +57,7 @@ trim-step:
 	    END {if (NR != 2) {print "trim-step: no amplitude at both codes" > "/dev/stderr"; exit 1} \
 	    printf "trim-step: code %d %.2f mV, code %d %.2f mV, step %.2f mV\n", code[1], amp[1], code[2], amp[2], amp[1] - amp[2]}'
 
-blocks:
+blocks: layout
 	@for bench in $(BLOCK_BENCHES); do \
 	    signoff sim signoff/tine.toml $$bench --corner tt --samples 0 || exit 1; \
 	done

@@ -15,6 +15,7 @@ vlaw law 0 {astart}
 vcp cpinfo 0 {cp*1e12}
 vcode codeinfo 0 {code}
 vvdd vddinfo 0 {vdd}
+btemp tempinfo 0 v=temper
 
 .option method=trap
 .option num_threads=1
@@ -27,7 +28,7 @@ vvdd vddinfo 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xg) v(clk) v(xres.m1) v(xres.m2) v(law) v(cpinfo) v(codeinfo) v(vddinfo)
+save v(xg) v(clk) v(xres.m1) v(xres.m2) v(law) v(cpinfo) v(codeinfo) v(vddinfo) v(tempinfo)
 
 * One run, three windows of 65 cycles. The first follows 2 ms of settling from the start law.
 * Between windows the motional resistance is stepped for 50 us to move the amplitude by a
@@ -155,9 +156,11 @@ let start_mv = v(law)[0] * 1e3
 let cp_pf = v(cpinfo)[0]
 let code = v(codeinfo)[0]
 let vdd = v(vddinfo)[0]
+let temp = v(tempinfo)[0]
 print start_mv
 print cp_pf
 print code
 print vdd
+print temp
 .endc
 .end

@@ -7,9 +7,10 @@ import pytest
 import fit_start
 
 
-def write_point(folder, vdd, cp, code, balance=None, windows=(), start=100.0):
+def write_point(folder, vdd, cp, code, balance=None, windows=(), start=100.0, temp=None):
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(f"start_mv = {start}\ncp_pf = {cp}\ncode = {code}\nvdd = {vdd}\n")
+    temp = {1.62: 0, 1.8: 27, 1.98: 70}[vdd] if temp is None else temp
+    (folder / "run.log").write_text(f"start_mv = {start}\ncp_pf = {cp}\ncode = {code}\nvdd = {vdd}\ntemp = {temp}\n")
     lines = [f"window{k}_amp_mv = {amp}\nwindow{k}_rate_per_s = {rate}\n" for k, (amp, rate) in enumerate(windows, 1)]
     if balance is not None:
         lines.append(f"balance_start_mv = {balance}\n")
@@ -79,3 +80,14 @@ def test_growth_rising_with_amplitude_is_extrapolated_upwards(tmp_path):
     write_point(tmp_path / "run", 1.8, 1, 16, windows=((80.0, 1.0), (85.0, 2.0)), start=100.0)
     figures = fit_start.read_run(str(tmp_path / "run"))
     assert figures["balance_start_mv"] == pytest.approx(100.0 * 85.0 * 1.3 / 80.0)
+
+
+def test_runs_away_from_the_corner_temperature_are_left_out(tmp_path):
+    for vdd, cp in itertools.product(fit_start.CORNERS.values(), fit_start.CPS):
+        write_point(tmp_path / f"c{vdd}_{cp}", vdd, cp, 16, law(vdd, cp, 16))
+    for cp, code in itertools.product(fit_start.CPS, (0, 31)):
+        write_point(tmp_path / f"k{cp}_{code}", 1.8, cp, code, law(1.8, cp, code))
+    # The same slow point at 27 C must not replace the one at the corner's 0 C
+    write_point(tmp_path / "warm", 1.62, 2, 16, 999.0, temp=27)
+    points = fit_start.collect(str(tmp_path))
+    assert points[(1.62, 2, 16)] == pytest.approx(law(1.62, 2, 16) * 1e-3)

@@ -9,6 +9,7 @@ import sys
 CPS = (1, 2, 3)
 CODES = (0, 16, 31)
 CORNERS = {"ss": 1.62, "tt": 1.8, "ff": 1.98}
+TEMPERATURES = {1.62: 0, 1.8: 27, 1.98: 70}
 
 
 def read_run(folder):
@@ -58,6 +59,8 @@ def collect(root):
             print(f"fit_start: no balance in {folder}", file=sys.stderr)
             continue
         key = (figures["vdd"], round(figures["cp_pf"]), round(figures["code"]))
+        if round(figures["temp"]) != TEMPERATURES.get(key[0]):
+            continue
         points[key] = figures["balance_start_mv"] * 1e-3
         print(f"fit_start: vdd {key[0]} V, Cp {key[1]} pF, code {key[2]}: start {points[key] * 1e3:.2f} mV")
     return points
