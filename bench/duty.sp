@@ -11,6 +11,9 @@ xres XG XD resonator cp={cp} istart={ampere_per_volt*astart}
 
 .option method=trap
 .option num_threads=1
+* KLU solves the extracted macro about a third faster than the default sparse solver, with the
+* same figures to the tolerance
+.option klu
 
 .control
 set wr_singlescale

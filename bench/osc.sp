@@ -19,6 +19,9 @@ btemp tempinfo 0 v=temper
 
 .option method=trap
 .option num_threads=1
+* KLU solves the extracted macro about a third faster than the default sparse solver, with the
+* same figures to the tolerance
+.option klu
 
 * The envelope moves by 1e-5 of its amplitude in a cycle, so the growth needs a tighter
 * tolerance than the default: at reltol=1e-3 the growth rate changed by 12 /s between steps of

@@ -135,3 +135,118 @@ whether that test exists in the repository today. Where it does not, the row sta
 Checked and found to close: the AGC loop's damping, supply pushing (below 2 ppm/V by analysis),
 the duty error from offset and skew, headroom at ss_cold, and the trim engine's handling of a
 chattering flag and of a reset in mid-search.
+
+Review of the first circuit
+---------------------------
+
+The first circuit, as simulated on its schematic, was reviewed against the specification a second
+time. The cases D1 to D12 below failed on it. Figures of each covering row are in the README's
+results table, with the run that made them; a row that still misses stands in
+``signoff/pending`` with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - D1
+     - rneg was 1.42 MOhm at ff_hot with Cp 1 pF: the triode pMOS degeneration with its gate on
+       VSS followed VDD - VTp, so gm_start spread -30/+35 % over the corners.
+     - serious
+     - The degeneration is 24 units of the IAGC diode in weak inversion, with the diode's gate
+       and source, so its forward current is 6 IAGC at every supply and corner, and the start-up
+       current follows IBIAS and a device ratio (doc/agc.md). The coupling Cin stayed at 1 pF.
+     - row rneg on the extracted core, regulator and DAC, Cp 1 to 3 pF at every corner
+     - yes
+   * - D2
+     - The end codes lost the start margin: 1.19 MOhm at ff_hot Cp 1 pF code 0, 1.32 MOhm at
+       ss_cold Cp 3 pF code 31.
+     - serious
+     - The D1 degeneration narrows gm_start's spread at both ends of the code range.
+     - own rows rneg_code31_cp1 and rneg_code0_cp3 (at least 1.65 MOhm) and rneg_codes (at least
+       1.3 MOhm at codes 0 and 31, Cp 1 to 3 pF), every corner
+     - yes
+   * - D3
+     - The pushing deck read 37 to 74 ppm/V because its operating point was a transient average,
+       not the regulated point.
+     - serious
+     - bench/push.sp holds the filter node at the value that bisection finds for
+       -Re(Z(fs)) = Rm at each supply, then finds the balance frequency there, and prints
+       pulling too. The crossing is taken in double precision, since the measure statements
+       round to seven digits, which quantized the figure.
+     - row pushing
+     - yes
+   * - D4
+     - The clock comparator's offset was about 12 mV sigma, so the duty ran 39.2 to 60.6 % at
+       55 mV over ten seeds.
+     - serious
+     - Two mirrored halves with larger pairs and a latch (doc/clk_sq.md); the reference's
+       midpoint M carries its well and bottom-plate capacitance in the netlist.
+     - rows duty_mc at every corner; own rows clksq_duty_mc (55 mV, ten seeds), its stretch
+       row, clksq_skew, clksq_kick, clksq_idd
+     - yes
+   * - D5
+     - The duty rows ran at the reset code, about 93 mV, above the trimmed 80 mV and the 55 mV
+       floor.
+     - serious
+     - The comparator alone is judged at 55 mV (D4's rows).
+     - own row clksq_duty_mc; the trim bench's duty at its chosen code comes with the trim bench
+     - D4's row only; the trim bench is pending
+   * - D6
+     - The detector's offset was about 5.5 mV sigma against +-4 mV.
+     - serious
+     - Larger pairs, then an auto-zero while the enable one-shot runs (doc/failures.md, detector
+       rounds).
+     - own row det_trip_error_mc (ten seeds, every corner); amp_trim_mc with the trim bench
+     - yes
+   * - D7
+     - AMP_HI was invalid for about 0.2 s after PD_EN rose.
+     - moderate
+     - A one-shot at enable clamps N, MID and G to the follower levels; a keep-alive while off.
+     - own rows det_wake, det_off_current, det_xg_load, det_zero_start
+     - yes
+   * - D8
+     - The clock reference's midpoint M carried no well or bottom-plate capacitance.
+     - moderate
+     - M's capacitances are in the netlist and in the divider's sizing.
+     - own row clkref_dc_error at every corner, and the planted circuit fault
+       tests/faults/clkref_equal_divider.patch, which it catches
+     - yes
+   * - D9
+     - The trim DAC did not reach 80 mV at Cp 1 pF: code 31 gave 83.8 mV at tt.
+     - serious
+     - K_eff = (67 - code)/30 from one array of 30 diode, 36 base and 31 leg units, so K_eff
+       spans 2.23 to 1.20.
+     - own rows reach_low (code 0, Cp 3 pF, at least 84 mV) and reach_high (code 31, Cp 1 pF, at
+       most 76 mV) at 27 C and every corner; ``make trim-step`` for the step near 80 mV
+     - yes
+   * - D10
+     - The osc bench ran five transients of 85 s a point.
+     - moderate
+     - One transient with three windows, Rm stepped for 50 us between them to move the
+       amplitude, the growth taken from the motional current, a 92.7 ns step at reltol 1e-4.
+     - the README's CPU column
+     - yes
+   * - D11
+     - K_eff was a ratio of units in two cells.
+     - moderate
+     - The diode units moved into trim_dac, which draws diode, base and legs as one 11 by 9
+       common-centroid array with a dummy ring (doc/trim_dac.md).
+     - LVS of signoff/trim_dac.toml, own row dac_keff on the extracted DAC; every macro row runs on
+       the extracted DAC
+     - yes
+   * - D12
+     - The steady benches were not at the steady amplitude away from Cp 2 pF, and at Cp 1 pF the
+       drain swung up to where the output pMOS left saturation.
+     - moderate
+     - bench/start.spice, a start law fitted to the osc bench's balance at each corner and Cp
+       (``make start-law``, tools/fit_start.py); the steady benches start there and print the
+       drain's peak beside its valley.
+     - rows duty_cp and xd_valley at the start law; own row xd_headroom; the amplitude of the
+       duty bench against the osc bench in the README
+     - yes
