@@ -3,20 +3,23 @@ amp_det peak detector loop phase margin
 .include netlist/amp_det_peak.spice
 .option num_threads=1
 
-* supply and the 20 nA bias diode of amp_det
+* supply and the two bias diodes of amp_det, 20 nA each
 vdd vdd 0 {vdd}
+ipb pb 0 20n
+xm_pb_t pbs pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_pb_b pb pb pbs vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ibias vdd nb 20n
 xm_nb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input held at the restore level
-vin in 0 0.81
+* input held near the peak of N, where the loop closes in use
+vin in 0 0.9
 
 * break at FB with the DC level held through the inductor
 lbreak hold fb 1e6
 cinject fb inject 1
 vinject inject 0 dc 0 ac 1
 
-xpeak in fb hold nb vdd 0 vdd 0 amp_det_peak
+xpeak in fb hold pb nb vdd vdd 0 amp_det_peak
 
 .ac dec 40 10 100meg
 

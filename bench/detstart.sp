@@ -9,15 +9,16 @@ amp_det power-up from zero
 .csparam supply={vdd}
 
 * Every source starts at zero, so that the transient starts from the all-zero operating point.
-vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-vref vref_source 0 dc 0.08 pwl(0 0 {tramp} 0.08)
+* The DC values are zero too, because ngspice takes a source's DC value for the operating point.
+vdd vdd 0 dc 0 pwl(0 0 {tramp} {vdd})
+vref vref_source 0 dc 0 pwl(0 0 {tramp} 0.08)
 rref vref_source vref 10k
 vpd pd_source 0 dc 0 pwl(0 0 {ten} 0 {ten+100n} {vdd})
 rpd pd_source pd_en 1k
 
 * 20 nA sink of the bias block, ramped with its own bench supply
-vbench bench_supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-isink_ref bench_supply sink_gate dc 20n pwl(0 0 {tramp} 20n)
+vbench bench_supply 0 dc 0 pwl(0 0 {tramp} {vdd})
+isink_ref bench_supply sink_gate dc 0 pwl(0 0 {tramp} 20n)
 xm_sink_ref sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_sink idet sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -25,7 +26,7 @@ xm_sink idet sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 bsig sig 0 v = 0.5*min(time/{tramp}, 1) + {amp*1.035}*sin(2*pi*107.874k*time)
 csource sig xg 3.2p
 rgate_dc xg gate_dc 1g
-vgate_dc gate_dc 0 dc 0.5 pwl(0 0 {tramp} 0.5)
+vgate_dc gate_dc 0 dc 0 pwl(0 0 {tramp} 0.5)
 
 xdet xg vref pd_en amp_hi idet vdd 0 amp_det
 

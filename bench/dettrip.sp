@@ -3,16 +3,17 @@ amp_det trip amplitude on a rising gate amplitude
 .include netlist/amp_det_peak.spice
 .include netlist/amp_det.spice
 .option num_threads=1
-.param start=0.075 slope=20 tstart=0.2m tend=1.8m
+.param start=0.072 slope=10 ten=20u tstart=1m tend=2.6m
 .csparam tstart={tstart}
 
-* supply and trim inputs, detector on
+* supply and trim inputs
 vdd vdd 0 {vdd}
-vpd pd_source 0 {vdd}
-rpd pd_source pd_en 1k
 vref vref_source 0 0.08
 rref vref_source vref 10k
 
+* enable from a CMOS driver with a 100 ns edge, so that the auto-zero runs
+vpd pd_source 0 pwl(0 0 {ten} 0 {ten+100n} {vdd})
+rpd pd_source pd_en 1k
 * 20 nA sink of the bias block, a mirror fed from its own bench supply
 vbench bench_supply 0 {vdd}
 isink_ref bench_supply sink_gate 20n
@@ -39,11 +40,11 @@ save v(xg) v(amp_hi) i(vdd)
 echo "dettrip: ramping the gate amplitude"
 run
 
-* AMP_HI must be low before the ramp and rise on it
+* AMP_HI must be low from the end of the wake to the ramp, and rise on it
 let before = -1
-meas tran before max v(amp_hi) from=0.1m to=$&tstart
+meas tran before max v(amp_hi) from=0.6m to=$&tstart
 let rise = -1
-meas tran rise when v(amp_hi)=0.9 rise=1
+meas tran rise when v(amp_hi)=0.9 rise=1 td=0.6m
 if before < 0 or before > 0.9 or rise < 0
   echo "dettrip: AMP_HI did not rise from low on the ramp"
   quit 1
@@ -67,7 +68,7 @@ echo "trip_err_mv = $&trip_err_mv"
 
 * supply current while tracking, before the ramp
 let draw = 1
-meas tran draw avg i(vdd) from=0.1m to=$&tstart
+meas tran draw avg i(vdd) from=0.6m to=$&tstart
 let idd_on_ua = -draw*1e6
 echo "idd_on_ua = $&idd_on_ua"
 .endc
