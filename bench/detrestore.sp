@@ -4,9 +4,10 @@ amp_det restore pseudo-resistor DC error
 .include netlist/amp_det.spice
 .option num_threads=1
 
-* supply and trim inputs, detector on
+* supply and trim inputs, the detector enabled at 20 us as in use, so that the one-shot sets
+* the restore up
 vdd vdd 0 {vdd}
-vpd pd_source 0 {vdd}
+vpd pd_source 0 pwl(0 0 20u 0 20.1u {vdd})
 rpd pd_source pd_en 1k
 vref vref_source 0 0.08
 rref vref_source vref 10k

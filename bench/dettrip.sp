@@ -3,7 +3,7 @@ amp_det trip amplitude on a rising gate amplitude
 .include netlist/amp_det_peak.spice
 .include netlist/amp_det.spice
 .option num_threads=1
-.param start=0.072 slope=10 ten=20u tstart=1m tend=2.6m
+.param start=0.072 slope=10 ten=20u tstart=1m tend=3m
 .csparam tstart={tstart}
 
 * supply and trim inputs

@@ -43,7 +43,7 @@ xm_pr VM G N MID sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=
 
 * midpoint divider, top plates on MID
 xc_mid_a MID VM sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc_mid_b MID N sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xc_mid_b MID N sky130_fd_pr__cap_mim_m3_1 w=7.92 l=7.92
 
 * DC path for MID, off (gate on its drain) so that it leaks only pA and does not load the divider
 xm_pm MID MID VM MID sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -82,7 +82,12 @@ xm_aux_d CMPD CMPD AUXT VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8
 xc_trim TRIM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * auto-zero switch, Y onto TRIM while FORCE is high
-xm_az Y FORCEB TRIM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The switches are nMOS, because a pMOS barely conducts at these levels at ss_cold.
+xm_az Y FORCE TRIM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* preset TRIM to the mirror's level during BOOST, because from VDD the auto-zero could not slew
+* to balance in time at ss_cold
+xm_trim_pre TRIM DA CMPD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * park Y high while disabled
 xm_y_off Y PD_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
