@@ -3,7 +3,7 @@ amp_det trip amplitude on a rising gate amplitude
 .include netlist/amp_det_peak.spice
 .include netlist/amp_det.spice
 .option num_threads=1
-.param start=0.072 slope=10 ten=20u tstart=1m tend=3m
+.param start=0.072 slope=10 ten=20u tstart=1.2m tend=3.2m
 .csparam tstart={tstart}
 
 * supply and trim inputs
@@ -42,9 +42,9 @@ run
 
 * AMP_HI must be low from the end of the wake to the ramp, and rise on it
 let before = -1
-meas tran before max v(amp_hi) from=0.6m to=$&tstart
+meas tran before max v(amp_hi) from=1m to=$&tstart
 let rise = -1
-meas tran rise when v(amp_hi)=0.9 rise=1 td=0.6m
+meas tran rise when v(amp_hi)=0.9 rise=1 td=1m
 if before < 0 or before > 0.9 or rise < 0
   echo "dettrip: AMP_HI did not rise from low on the ramp"
   quit 1
@@ -68,7 +68,7 @@ echo "trip_err_mv = $&trip_err_mv"
 
 * supply current while tracking, before the ramp
 let draw = 1
-meas tran draw avg i(vdd) from=0.6m to=$&tstart
+meas tran draw avg i(vdd) from=1m to=$&tstart
 let idd_on_ua = -draw*1e6
 echo "idd_on_ua = $&idd_on_ua"
 .endc

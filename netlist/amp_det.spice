@@ -63,8 +63,13 @@ c_n N VSS 5f
 * peak detector on IN, which is N in use and VR during the auto-zero
 * VR is quiet, while VM carries some of the swing through the restore and the divider, and the
 * peak detector runs near VR when the comparator decides.
-xm_in_n IN FORCEB N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_in_r IN FORCE VR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The N switch is a pMOS in a well on IN with an nMOS beside it. An nMOS alone passing the peak
+* of N (near 0.97 V at ss_cold) was in weak inversion and left IN up to 12 mV under it. A pMOS
+* alone is off at the low VM of the disabled state, so the gate load then lost IN and the
+* difference between on and off grew to 20 fF.
+xm_in_n IN FORCE N IN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_in_nn IN FORCEB N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_in_r IN FORCEB VR IN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpeak IN H H PB NB PD_EN VDD VSS amp_det_peak
 
 * comparator, Y rises when H passes VR
@@ -127,13 +132,19 @@ xm_inva_n DA DLYA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 xm_invb_p DAB DA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_invb_n DAB DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* FORCE, a NOR of PDB and DLY with a high threshold
+* FORCE from a NOR of PDB and DLY with a high threshold
 xm_fnor_p1 FNM DLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_fnor_p2 FORCE PDB FNM VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_fnor_n1 FORCE DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_fnor_n2 FORCE PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_finv_p FORCEB FORCE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_finv_n FORCEB FORCE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_fnor_p2 FNOR PDB FNM VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_fnor_n1 FNOR DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_fnor_n2 FNOR PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* two inverters square up FORCE
+* The NOR follows the slow DLY ramp. With its edge alone both input switches sat half off for
+* some 10 us, IN floated, and H was charged 40 mV above every peak.
+xm_finv_p FORCEB FNOR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_finv_n FORCEB FNOR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_fbuf_p FORCE FORCEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_fbuf_n FORCE FORCEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * low-threshold inverter pair on DLY, DDB high once DLY passes about 0.5 V
 xm_inve_p DD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -181,5 +192,5 @@ xm_frc_h H CLAMPN VM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 * wire estimates
 c_dly DLY VSS 3f
 c_force FORCE VSS 3f
-c_in IN VSS 3f
+c_in IN VSS 5f
 .ends amp_det
