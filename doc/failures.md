@@ -208,3 +208,115 @@ Fix: every device keeps its own ring, 0.3 um from its neighbour's, and short loc
 straps join the rings. The via stacks carry 0.5 um squares of metal3, and C1 and C2 sit 20.1 um
 from MN1's centre, which leaves 1.42 um from each island to the MIM layer. Magic's DRC and the
 kit's KLayout deck then report no error (`signoff run signoff/pierce_core.toml`).
+
+## Kit nfet evaluates to NaN at zero drain voltage at ss_cold
+
+The all-zero operating point of the detector failed at ss_cold with every node voltage NaN. A
+single sky130_fd_pr__nfet_01v8 of W=0.42 and L=20 with all four terminals at 0 V reproduces it at
+ss and 0 C, while L=19, L=16 or W=0.5 converge, and so do tt and ff_hot. The device evaluates to
+NaN whenever its drain and source are at the same voltage (scratch decks through
+`signoff sim --corner ss_cold`, 2026-12-24). The peak detector's bleed was such a device, and
+HOLD at VSS gives it zero drain voltage, which also explains the hold clear entry above.
+
+Fix: the bleed is W=0.42 and L=16 (about 0.13 nA). detstart now gives an AMP_HI ratio of 1 at
+every corner (`signoff sim signoff/tine.toml detstart --corner tt,ss_cold,ff_hot`, 2026-12-24).
+Any nfet of W=0.42 and L=20 elsewhere in the macro will fail the same way.
+
+## Detector input switch in weak inversion at ss_cold
+
+The input switch from N to the peak detector was an nMOS with its gate at VDD. At ss_cold N
+peaks near 0.97 V, so the switch was in weak inversion at the top of each cycle and IN fell 2 to
+12 mV short of the peak of N, depending on the seed. Three of ten seeds did not trip inside the
+ramp (`signoff sim signoff/tine.toml dettrip --corner ss_cold --samples 10`, 2026-12-24).
+
+Fix: a pMOS switch in a well on IN carries the peak, with the nMOS kept beside it for the low VM
+of the disabled state (see the gate load entry below).
+
+## Slow FORCE edge left the peak detector input floating
+
+FORCE came straight from a NOR driven by the slow DLY ramp, so for about 10 us both input
+switches were half off. IN floated, and H was charged 30 to 40 mV above every peak, which the
+bleed then took 0.5 ms to remove. AMP_HI stayed wrongly high until 0.65 ms at ss_cold (scratch
+copy of dettrip that writes the internal nodes, ss_cold, 2026-12-24).
+
+Fix: two inverters after the NOR square up FORCE and FORCEB.
+
+## Detector gate load with a pMOS-only input switch
+
+With only the pMOS switch, the switch is off while disabled, because VM then floats near 0.2 to
+0.4 V. The off-state load on XG lost IN and the peak detector's input gate, and det_xg_load rose
+to 13.7 to 22.6 fF (`signoff sim signoff/tine.toml detwake --corner tt,ss_cold,ff_hot`,
+2026-12-24).
+
+Fix: an nMOS beside the pMOS keeps IN on N in both states, and the OTA input pair is W=1, L=1
+instead of L=2, which halves the gate capacitance that comes and goes with PD_EN. det_xg_load
+now reads 5.7 to 9.25 fF.
+
+## Replica well forward-biased while disabled
+
+A pMOS replica that released a clamp gate had its well on its own source, which sat below the
+clamp gate once a pull-up drove that gate to VDD. The junction conducted 3 uA at ff_hot with
+PD_EN low (`signoff sim signoff/tine.toml detwake --corner ff_hot`, 2026-12-24). The wells were
+moved to VDD, and the circuit was later dropped (see the next entry).
+
+## Detector clamp release: attempts
+
+At enable the one-shot holds N and MID at VM and G at VSS, then releases the clamp gates
+through diode-connected replicas whose current falls as 1/t. Its aim is an N that starts within
+a millivolt of VM. Each attempt was judged with scratch copies of dettrip and detrestore at tt,
+ss_cold and ff_hot on 2026-12-24.
+
+1. The nMOS clamp of N alone. In weak inversion it conducts far more below VM than above, so the
+   fading clamp rectified the swing and held N 14 mV above VM for milliseconds at tt. The restore
+   error at 2.5 to 3 ms still met its nominal row, at +0.60, -0.85 and +0.27 mV (commit db240fb).
+2. A pMOS clamp of N beside the nMOS, with its own replica of equal ratio and gate capacitor so
+   that the two fading currents match. With replicas and clamps of different lengths N settled
+   at -7.3, -4.8 and -11.4 mV (tt, ss_cold, ff_hot), and with equal lengths at +7.9, +11.4 and
+   +2.4 mV. The balance depends on the threshold's length dependence and the slope factor of
+   each type, and a pMOS clamp held N poorly, because its VSG at the VM level is close to its
+   threshold.
+3. The N clamp cut off hard when FORCE falls. The restore then took N to within -1 to -5 mV in
+   some 50 us, but the result still depended on how MID and G were released. Cutting the MID and
+   G clamps as well let MID and G drift by tens of millivolts over milliseconds (G to -92 mV at
+   ss_cold), and leaving them on their fading clamps left N at -5.4 mV at ff_hot with MID 11.6 mV
+   above VM, so AMP_HI came up only 1.24 ms after enable at 86 mV.
+
+Two side changes were also tried. Turning the peak detector's charge device off while H is
+clamped kept the clamp from feeding up to 200 nA into VM. A small copy of the VM follower
+absorbed the replica's discharge, which had lifted VM by 28 mV at the release. Both removed a drop
+of VM at the release that had been offsetting the rectification of attempt 1, so N came out
+higher, and detrestore read +2.9 mV at tt and +3.2 mV at ff_hot. They were taken out.
+A larger clamp (W=6, L=0.45) and replica (W=1.26, L=4.5), to reduce mismatch in the fading
+current, pushed N further up, with detrestore at +1.2 to +5.5 mV over ten seeds.
+
+The design keeps attempt 1 with the squared FORCE and the new input switch. detrestore, which
+enables the detector at 20 us as in use, reads +0.75, -0.58 and +0.45 mV (tt, ss_cold, ff_hot),
+but ten seeds give -1.67 to +1.70 mV (sigma about 0.7 mV). The spread comes from the mismatch
+between each clamp and its replica, which sets how hard the fading clamp still pushes N at 2.5 to
+3 ms. With the detector on from the operating point, so that the one-shot does not run, the same
+circuit gives +1.04 to +1.70 mV with a sigma of 0.03 to 0.16 mV. restore_dc_error_mc stays in
+signoff/pending.
+
+## Detector trip error, second round: attempts
+
+The second round replaced the first round's open-loop peak detector with an auto-zero while
+FORCE is high: the peak detector follows VR instead of N, and the comparator's auxiliary pair
+trims TRIM until the comparator balances, which nulls the offsets of the OTA and of the
+comparator together. Each attempt was run with
+`signoff sim signoff/tine.toml dettrip --corner tt,ss_cold,ff_hot --samples 10` on 2026-12-24,
+or with a scratch copy of dettrip where stated.
+
+1. Auto-zero with nMOS input switches (commit 4ad42c1). Ten seeds gave -1.34 to +1.20 mV at tt
+   and -1.86 to +0.49 mV at ff_hot, but +4.75 to +8.18 mV at ss_cold with three seeds not
+   tripping by 92 mV (the input switch entry above).
+2. pMOS input switch and squared FORCE. ss_cold came to -2.28 to +3.13 mV. One seed at tt and at
+   ff_hot kept AMP_HI high until 0.64 ms, after the bench's check window had opened at 0.6 ms,
+   because the clamp release left N 14 mV above VM.
+3. The N clamp cut off at the end of FORCE (clamp release attempt 3). All thirty runs met the
+   row, at 0.39 to 3.67 mV, but the detector woke in 1.24 ms at ff_hot, and recentring the
+   restore moved the trip up to +4.9 mV at ss_cold (scratch copy). A bleed of half the current
+   raised ss_cold to +3.7 to +6.4 mV in the same scratch copy and was dropped.
+
+The design keeps attempt 2 with the nMOS beside the pMOS switch and the OTA pair at L=1. The
+bench now checks AMP_HI from 1 ms, the wake limit, and starts the ramp at 1.2 ms. Ten seeds give
+-1.72 to +1.24 mV at tt, +0.66 to +3.88 mV at ss_cold and -2.34 to +0.43 mV at ff_hot.
