@@ -169,9 +169,11 @@ xm_bst_sw VM DAB BST VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 
 * MID must be held too, because the gate coupling would otherwise drag it 0.24 V under VM and
 * forward-bias the restore's junctions.
 * The switch gates are pulled to VDD and afterwards discharged by diode-connected replicas of the
-* switches, which a series switch keeps off meanwhile, whose current falls as 1/t, so that each node is let go over some 50 cycles. A sudden
-* release left N, MID and G off by up to 15, 37 and 59 mV, depending on the phase of XG at that
-* moment, because each clamp had held its node against part of the swing.
+* switches, which a series switch keeps off meanwhile. The replica current falls as 1/t, so each
+* node is let go over a few cycles instead of at one phase of XG. A sudden release left N, MID and
+* G off by up to 15, 37 and 59 mV, because each clamp had held its node against part of the swing.
+* The fading N clamp conducts more below VM than above it and holds N some 14 mV high at first,
+* which fades over the next milliseconds.
 xm_nsg_up NSG CLAMPNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_nsg_rep NSG NSG NSR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_nsg_sw NSR CLAMPNB VM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
