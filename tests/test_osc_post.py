@@ -138,3 +138,32 @@ def test_run_without_start_fails(tmp_path):
     (tmp_path / "osc.txt").write_text(text)
     with pytest.raises(WaveError):
         osc_post.main(tmp_path)
+
+
+def test_balance_just_above_every_growing_window_is_extrapolated(tmp_path, capsys):
+    write_run(tmp_path / "osc.txt", [(0.070, 1.0), (0.074, 0.3), (0.073, 0.5)])
+    osc_post.main(tmp_path)
+    out = capsys.readouterr().out
+    assert "extrapolated = 1" in out
+    # The line fitted to the three windows crosses zero at 75.8 mV
+    amp = [line for line in out.splitlines() if line.startswith("amp_mv = ")][0]
+    assert float(amp.split("=")[1]) == pytest.approx(75.8, abs=0.2)
+
+
+def test_balance_just_below_every_decaying_window_is_extrapolated(tmp_path, capsys):
+    write_run(tmp_path / "osc.txt", [(0.080, -0.4), (0.084, -1.2), (0.090, -2.4)])
+    osc_post.main(tmp_path)
+    assert amp_printed(capsys) == pytest.approx(78.0, abs=0.2)
+
+
+def test_rate_rising_with_amplitude_is_not_extrapolated(tmp_path, capsys):
+    write_run(tmp_path / "osc.txt", [(0.044, 10.8), (0.048, 10.0), (0.064, 10.4)])
+    with pytest.raises(WaveError):
+        osc_post.main(tmp_path)
+    assert amp_printed(capsys) is None
+
+
+def test_bracket_is_not_marked_extrapolated(tmp_path, capsys):
+    write_run(tmp_path / "osc.txt", [(0.060, 3.0), (0.100, -1.0), (0.120, -4.0)])
+    osc_post.main(tmp_path)
+    assert "extrapolated = 0" in capsys.readouterr().out

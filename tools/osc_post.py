@@ -10,6 +10,7 @@ from waves import (WaveError, check_one_edge_per_cycle, cycle_amplitudes, growth
                    read_wrdata, zero_growth)
 
 WINDOWS = 3
+EXTRAPOLATION = 0.05
 
 
 def window_cycles(time, value, marks, window):
@@ -38,8 +39,36 @@ def measure_windows(path, windows=WINDOWS):
     return float(columns["startcolumn"][0]), results
 
 
+def extrapolate(points, reach=EXTRAPOLATION):
+    """Zero growth on the line fitted to every window, where no window brackets it.
+
+    The deck steers its moves by a quick rate from each window's first and last ten cycles, which
+    differed from this fit by up to 0.28 /s near the balance (ff_hot, Cp 3 pF, on 2026-12-24), so
+    the deck can end beside a bracket that the fit does not see. The zero is taken only where the
+    windows span at least 2 % of amplitude, the fitted rate falls with the amplitude, and the zero
+    lies within reach (a fraction) of the outermost window on its side; otherwise the run has no
+    balance."""
+    growing = points[0][1] > 0
+    side = "grows" if growing else "decays"
+    amplitudes = np.array([amp for amp, _ in points])
+    rates = np.array([rate for _, rate in points])
+    if amplitudes.max() - amplitudes.min() < 0.02 * amplitudes.max():
+        raise WaveError(f"the envelope {side} in every window, and the windows lie too close to extrapolate")
+    slope, offset = np.polyfit(amplitudes, rates, 1)
+    if slope >= 0:
+        raise WaveError(f"the envelope {side} in every window, and its rate does not fall with the amplitude")
+    balance = float(-offset / slope)
+    outer = float(amplitudes.max() if growing else amplitudes.min())
+    if abs(balance - outer) > reach * outer:
+        raise WaveError(f"the envelope {side} in every window, and the balance lies "
+                        f"{abs(balance / outer - 1) * 100:.0f} % beyond the outermost window")
+    ordered = sorted(points)
+    return ordered[0], ordered[-1], balance
+
+
 def main(folder, windows=WINDOWS):
-    """Zero growth between the closest growing and decaying windows, each with its clock checked."""
+    """Zero growth between the closest growing and decaying windows, each with its clock checked,
+    or just beyond the windows where none brackets it (extrapolate)."""
     start, results = measure_windows(os.path.join(folder, "osc.txt"), windows)
     growing, decaying = [], []
     for window, (amplitude, rate, cycles) in enumerate(results, 1):
@@ -48,15 +77,16 @@ def main(folder, windows=WINDOWS):
         print(f"window{window}_cycles = {cycles}")
         (growing if rate > 0 else decaying).append((amplitude, rate))
 
-    if not growing:
-        raise WaveError("the envelope grows in none of the windows")
-    if not decaying:
-        raise WaveError("the envelope decays in none of the windows")
-    low = max(growing)
-    high = min(decaying)
-    if low[0] >= high[0]:
-        raise WaveError(f"a growing window ({low[0] * 1e3:.1f} mV) lies above a decaying one ({high[0] * 1e3:.1f} mV)")
-    balance = zero_growth(low, high)
+    if growing and decaying:
+        low = max(growing)
+        high = min(decaying)
+        if low[0] >= high[0]:
+            raise WaveError(f"a growing window ({low[0] * 1e3:.1f} mV) lies above a decaying one ({high[0] * 1e3:.1f} mV)")
+        balance = zero_growth(low, high)
+        print("extrapolated = 0")
+    else:
+        low, high, balance = extrapolate([(amplitude, rate) for amplitude, rate, _ in results])
+        print("extrapolated = 1")
     print(f"low_amp_mv = {low[0] * 1e3:.3f}")
     print(f"high_amp_mv = {high[0] * 1e3:.3f}")
     print(f"amp_mv = {balance * 1e3:.2f}")

@@ -4,13 +4,14 @@ tine is a hard macro in SKY130 that sustains a 107.87 kHz capacitive MEMS tuning
 always-on wake-up timebase of a power-management chip. A single nMOS Pierce core runs in weak
 inversion, and a Vittoz amplitude regulator sets its current: high at start-up, then just enough to
 hold about 80 mV peak at the gate. A squaring comparator turns the gate signal into a full-swing
-clock. A 5-bit multiplying DAC in the regulator's own mirror trims the amplitude set point, and a
-peak detector with a comparator, switched on only during trim, tells the tester which side of the
-reference the amplitude lies.
+clock. A 5-bit trim DAC sets the regulator's set point, and a peak detector with a comparator,
+switched on only during trim, tells the tester which side of the reference the amplitude lies.
 
 The circuits are hand-written SPICE on nfet_01v8, pfet_01v8 and cap_mim_m3_1 only, simulated with
-ngspice 45. Every block is still a schematic with estimated wire loads; the drawn core, regulator
-and trim DAC, the real-number model and the trim engine come later (see `signoff/pending`).
+ngspice 45. The Pierce core, the regulator and the trim DAC are drawn in Magic from the kit's
+device generators, and every macro row runs on their extracted netlists. The bias block, the clock
+comparator and the detector are schematics. The real-number model and the trim engine are not
+built yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -18,23 +19,28 @@ and trim DAC, the real-number model and the trim engine come later (see `signoff
  IBIAS ──►[bias]──IRB──────────────►[pierce_core: MN1, C1, C2, Rb]
             │ IAGC      ICLK   IDET          │XG            │XD
             ▼            │      │            │              │
- TRIM[4:0]►[trim_dac]◄─VNG──[agc]◄──Cin──────┤              │
-              └──VA────►  │  └──IOUT (M·I_reg)──────────────┘
-                          │                  │
-                          └────►[clk_sq]◄────┤──────────────────────► CLK
-                                             │
-             VREF, PD_EN ──►[amp_det]◄───Cc──┘──────────────────────► AMP_HI
+        [agc: Cin, T1, T2, R, filter, output mirror]◄──Cin──┤
+            │ VA, VD2    │      │            │              │
+            ▼            │      │            │   IOUT       │
+ TRIM[4:0]►[trim_dac: one array of diode, base and leg units]│
+                         │      │            └──────────────┘
+                         └─►[clk_sq]◄────────┤──────────────────────► CLK
+                                │            │
+             VREF, PD_EN ──►[amp_det]◄───────┘──────────────────────► AMP_HI
 ```
 
-The regulator is a beta multiplier whose non-degenerated device T1 is driven from the gate through
-Cin. T1's average current rises as I0(A/nUT) with the gate amplitude A, which pulls the regulator
-current down as
+The regulator senses the gate through Cin on T1, a pMOS diode whose average current rises by
+I0(x) with the gate amplitude A, x = a·A/(n_p·UT). The trim DAC sinks K_eff times T2's current
+from T1, and T2's source sits on R, 24 units of the IAGC diode in weak inversion whose forward
+current is I_f = 6·IAGC at every corner. The loop settles where
 
-    I_reg(A) = (UT/R)·ln(K_eff / I0(A/(n·UT))),    K_eff = (62 − code)/16
+    I_out = M·I_f·(1 − (I0(x)/K_eff)^(1/m)),    K_eff = (67 − code)/30
 
-so the start-up transconductance depends on one resistor and the slope factor, and the set point
-on a device ratio. The trim DAC supplies 31 base units plus binary legs of 16, 8, 4, 2 and 1 units
-of the regulator's mirror into T1's drain; a leg is on while its bit is low.
+with M = 60 from the output mirror and m = 0.72 to 0.89, the ratio of the pMOS subthreshold
+slope to its body factor. The start-up current I_out(0) follows IBIAS and a device ratio, not the
+supply. K_eff is a count of units in one common-centroid array of the trim DAC: 30 diode units,
+36 base units and binary legs of 1, 2, 4, 8 and 16 units; a leg is on while its bit is low.
+doc/agc.md gives the law and the sizes, doc/trim_dac.md the array.
 
 ## Pins
 
@@ -49,44 +55,23 @@ of the regulator's mirror into T1's drain; a leg is on while its bit is low.
 | AMP_HI | out | 1 while PD_EN = 1 and the gate amplitude exceeds VREF |
 | CLK | out | clock, full swing, for one kit inverter and 20 fF |
 
-## Results
+RESULTS
 
-All figures below are from the schematic (no block is drawn yet) and come from one run of
-`bash .ci/run` on a clean clone of the commit of 2026-12-24 that added the five-run osc bench.
-Each row is judged at tt, ss_cold and ff_hot unless it names its corners. The CPU column is the
-sum of the bench's ngspice runs in that CI run (each run on one thread), read from the run
-folders' time stamps.
+## Drawn cells
 
-| Row | Bench | Limit | Result (worst, where) | Status | Bench CPU |
-|---|---|---|---|---|---|
-| osc_tt | osc | 55 to 110 mV | 92.96 mV (tt) | met | 2353 s for 5 points |
-| osc_corners | osc | 55 to 110 mV | 79.25 (ss_cold) to 103.88 mV (ff_hot) | met | (shared with osc_tt) |
-| osc_cp (own) | osc | 55 to 110 mV | 74.25 (Cp 3 pF) to 106.03 mV (Cp 1 pF), tt | met | (shared) |
-| idd | idd | at most 1.3 uA | 0.681 uA (tt, Cp 2 pF) | met | 50 s |
-| rneg | rneg | at least 1.65 MOhm | 1.42 MOhm (ff_hot, Cp 1 pF); 1.90 MOhm worst at tt | missed, pending | 8 s for 9 points |
-| duty | duty | 40 to 60 % | 49.51 (ss_cold) to 50.36 % | met | 1056 s for 22 points |
-| duty_mc | duty | 40 to 60 %, 10 seeds | 43.31 to 55.97 % | met | (shared) |
-| duty_stretch, duty_stretch_mc | duty | 45 to 55 % | 49.51 to 50.36 %; 43.31 to 55.97 % over seeds | met; missed (stretch) | (shared) |
-| duty_cp (own) | duty | 40 to 60 % | 49.05 to 51.26 % (tt, Cp 1 and 3 pF) | met | (shared) |
-| xd_valley (own) | duty | at least 100 mV | 240.3 mV (ff_hot, Cp 3 pF) | met | (shared) |
-| pushing | push | at most 10 ppm/V | 37.1 to 74.2 ppm/V (tt) | missed, pending | 328 s |
-| detector_loop | detloop | at least 45 deg | 73.4 deg (ff_hot) | met | 1 s |
-| reg_startup | regstart | 0.9 to 1.1 | 0.973 (ff_hot) to 0.986 | met | 152 s |
-| r1_dc_error (own) | agc | within 1 mV | -0.35 mV (ff_hot) | met | 26 s |
-| clkref_dc_error (own) | clkref | within 1 mV | 0.45 mV (ss_cold) | met | 65 s |
-| restore_dc_error (own) | detrestore | within 1 mV | -0.73 mV (ss_cold) | met | 28 s |
-| resonator_decay (own) | resdecay | within 1 % of 2Lm/Rm | 0.098 % (tt only) | met | under 1 s |
+| Cell | Script | Signed off alone by | Own row there | Note |
+|---|---|---|---|---|
+| pierce_core | layout/pierce_core.tcl | signoff/pierce_core.toml | core_rneg | |
+| agc | layout/agc.tcl | signoff/agc.toml | agc_start_current | doc/agc_layout.md |
+| trim_dac | layout/trim_dac.tcl (unit counts from tools/gen_trim_dac.py) | signoff/trim_dac.toml | dac_keff | doc/trim_dac.md |
 
-The rows amp_trim, amp_trim_mc, amp_temp, model_match, agc_loop, trim_bench, trim_reset and
-the flow rows wait for the model, the trim engine and its flow, and stand in `signoff/pending`
-with the two missed rows. The stretch rows amp_untrimmed, amp_untrimmed_mc and startup_model are
-not measured yet. The whole sign-off check took 730 s on 8 cores, about 68 CPU-minutes.
+Each configuration runs the cell's own row at tt, ss_cold and ff_hot, Magic's and KLayout's
+DRC, an LVS match and one planted layout fault (tests/faults/). The plots doc/pierce_core.png,
+doc/agc.png and doc/trim_dac.png are written by `make plots`.
 
-The osc bench finds the amplitude where the envelope neither grows nor decays. It runs five
-transients of one circuit (1.5 ms of settling and 300 fitted cycles each), a low start, a high
-start and three bisection steps, and interpolates between the closest growing and decaying runs.
-At tt the amplitude at the reset code falls from 106 mV at Cp 1 pF to 93 mV at 2 pF and 74 mV at
-3 pF, which the trim search will absorb.
+Note that Magic's extraction of the core (`signoff extract signoff/pierce_core.toml`, run on
+2026-12-24) puts 49.3 fF from XG and 49.9 fF from XD to VSS beside the two 1 pF MIM devices. It
+was not checked whether part of that repeats the MIM's own plate capacitance; the rows run with it.
 
 ## Sign-off and tests
 
@@ -96,24 +81,31 @@ seeds where a row asks for them, and holds each figure to the locked limits of t
 in `signoff/tine.limits.toml`. Only a last line of SIGNOFF PASS means that the macro is signed off;
 SIGNOFF OPEN means that everything that failed is listed, with its reason, in `signoff/pending`.
 
-Two commands do all the work on a fresh machine:
-
 | Command | What it does |
 |---|---|
-| `make osc` | runs the whole macro at tt: gate amplitude by envelope balance (osc), supply current (idd) and duty cycle (duty) from the transient, and frequency pulling and pushing from .ac (push) |
-| `make test` | runs the measurement tests (pytest), then `signoff run signoff/tine.toml` |
+| `make test` | builds the layouts, runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/ |
+| `make osc` | the whole macro at tt: gate amplitude by envelope balance (osc), supply current (idd), duty cycle (duty), pulling and pushing (push) |
+| `make blocks` | each block's own bench at tt |
+| `make layout` | the GDS of each drawn cell from layout/*.tcl, in build/gds/ |
+| `make plots` | a PNG of each drawn cell in doc/ |
+| `make start-law` | the osc bench at every corner and Cp and at the end codes, fitted into bench/start.spice by tools/fit_start.py |
+| `make trim-step` | the amplitude at two neighbouring codes near 80 mV (12 and 13 by default) at tt, Cp 2 pF |
+| `make crossings` | each block's shortest bench once at the crossings of the specification's ranges (crossings/crossings.toml), outside CI |
 
-`bash .ci/run` installs what is missing (make, ngspice, the Python packages of
-`requirements.txt`), runs `make test` and prints `signoff/pending`. `make blocks` runs each block's
-own testbench at tt.
+The test command is `make test`. `bash .ci/run` installs what is missing (make, ngspice, Magic,
+netgen, KLayout and the Python packages of `requirements.txt`), checks the kit under PDK_ROOT,
+runs `make test` and prints `signoff/pending`. `JOBS="-j 4"` passes a job count to the
+simulation targets.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one leaf block a file, and the top netlist tine_osc.spice |
-| bench/ | ngspice testbenches; harness.spice feeds the macro through real source impedances |
-| tools/ | waveform measurements (envelope fit, cycle counting, duty) and the trim DAC generator |
-| tests/ | pytest tests of the measurements; synthetic cases in tests/cases/ |
-| signoff/ | the configuration, the copy of the locked limits and the open items |
-| doc/ | the design review, the design failures and block notes |
+| netlist/ | one leaf block a file, and the top netlist tine_osc.spice; trim_dac.spice is written by tools/gen_trim_dac.py |
+| bench/ | ngspice testbenches; harness.spice feeds the macro through real source impedances; start.spice is the fitted start law |
+| layout/ | one Magic script a drawn cell |
+| crossings/ | the configuration of the crossing runs |
+| tools/ | waveform measurements, the start-law fit, the trim DAC generator and the layout plot |
+| tests/ | pytest tests of the measurements; synthetic cases in tests/cases/; planted faults in tests/faults/ |
+| signoff/ | the configurations, the copy of the locked limits and the open items |
+| doc/ | the design review, the design failures, block notes and layout plots |
