@@ -62,8 +62,10 @@ blocks: layout
 	    signoff sim signoff/tine.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-# Drawn cells: each layout/CELL.tcl writes build/gds/CELL.gds
-layout: $(CELLS:%=build/gds/%.gds)
+# Drawn cells: each layout/CELL.tcl writes build/gds/CELL.gds. The macro simulates the regulator
+# and the DAC from build/pex/CELL.spice, their extraction with parallel devices merged.
+MERGED := agc trim_dac
+layout: $(CELLS:%=build/gds/%.gds) $(MERGED:%=build/pex/%.spice)
 
 build/gds/%.gds: layout/%.tcl
 	@echo "== magic $<"
@@ -71,6 +73,12 @@ build/gds/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "$< wrote no $@" >&2; exit 1; }
+
+build/pex/%.spice: build/gds/%.gds netlist/%.spice tools/extract.tcl
+	@echo "== extract $*"
+	@rm -f $@
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) tools/extract.tcl </dev/null
+	@test -s $@ || { echo "tools/extract.tcl wrote no $@" >&2; exit 1; }
 
 # The DAC's drawing reads its unit counts from the generator
 build/gds/trim_dac.gds: tools/gen_trim_dac.py

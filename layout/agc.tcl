@@ -630,6 +630,13 @@ foreach net {VA VD2 IAGC VNG VSS} {
 }
 pin VDD metal1 [expr {$row_first - 1.2}] -1.91 [expr {$row_last + 1.2}] -1.62
 
+# Name two inner nets that the regulator's block bench probes, with plain labels (no ports)
+foreach net {t1g vs2} {
+    lassign $segment($net) x1 y1 x2 y2
+    box values [expr {$x2 - 0.6}] $y1 $x2 $y2
+    label $net c metal2
+}
+
 # Check the rules and write the GDS
 select top cell
 drc check
