@@ -87,13 +87,16 @@ foreach window 0 1 2
     quit 1
   end
   let rate = ln(last / first) / (window_length - 92.7u)
-  meas tran first pp v(xg) from=$&from to=$&to
+  meas tran first pp motional from=$&from to=$&to
   let amp = first / 2
-  echo "osc: window $window, amplitude $&amp V, growth $&rate /s"
+  echo "osc: window $window, motional amplitude $&amp V, growth $&rate /s"
   let amps[$window] = amp
   let rates[$window] = rate
 
-  * Choose the next amplitude: 5 % towards the balance, then the zero of the line through both
+  * Choose the next amplitude: 5 % towards the balance, then the zero of the line through both.
+  * The moves are steered by the motional current, which the step of Rm moves exactly; the gate
+  * amplitude at a given motional current follows the core's current through the load network:
+  * at tt with Cp 1 pF a move of the gate aimed 5 % down left it 0.5 % up.
   if $window = 0
     let target = amp * 1.05
     if rate < 0
@@ -133,10 +136,10 @@ foreach window 0 1 2
   * Step Rm so that the envelope moves from the window's end to the target in 50 us
   if $window < 2
     let edge = to - 92.7u
-    meas tran last pp v(xg) from=$&edge to=$&to
+    meas tran last pp motional from=$&edge to=$&to
     let ratio = target / (last / 2)
     let resistance = rm - 2 * lm * ln(ratio) / move
-    echo "osc: move to $&target V through Rm = $&resistance Ohm"
+    echo "osc: move the motional amplitude to $&target V through Rm = $&resistance Ohm"
     alter r.xres.rm = $&resistance
     resume
     alter r.xres.rm = $&rm

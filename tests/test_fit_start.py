@@ -91,3 +91,21 @@ def test_runs_away_from_the_corner_temperature_are_left_out(tmp_path):
     write_point(tmp_path / "warm", 1.62, 2, 16, 999.0, temp=27)
     points = fit_start.collect(str(tmp_path))
     assert points[(1.62, 2, 16)] == pytest.approx(law(1.62, 2, 16) * 1e-3)
+
+
+def test_two_runs_give_the_start_on_their_line(tmp_path):
+    # Starts of 92 and 140 mV put the first window at 44 and 100.7 mV; the second run brackets
+    # the balance at 85 mV, which the line through both reaches at a start of 126.7 mV
+    write_point(tmp_path / "low", 1.8, 1, 16, windows=((44.0, 10.0), (48.0, 9.8), (64.0, 9.3)), start=92.0)
+    write_point(tmp_path / "high", 1.8, 1, 16, windows=((100.7, -4.9), (95.0, 0.5), (80.0, 2.0)), start=140.0)
+    text = (tmp_path / "high" / "post.log").read_text()
+    (tmp_path / "high" / "post.log").write_text(text + "amp_mv = 85.0\nbalance_start_mv = 118.2\n")
+    points = fit_start.collect(str(tmp_path))
+    assert points[(1.8, 1, 16)] * 1e3 == pytest.approx(92.0 + (85.0 - 44.0) * 48.0 / 56.7, rel=1e-4)
+
+
+def test_one_bracketed_run_keeps_its_own_start(tmp_path):
+    write_point(tmp_path / "run", 1.8, 2, 16, windows=((80.0, 1.0), (84.0, -1.0), (82.0, 0.1)), start=100.0)
+    text = (tmp_path / "run" / "post.log").read_text()
+    (tmp_path / "run" / "post.log").write_text(text + "amp_mv = 82.1\nbalance_start_mv = 102.6\n")
+    assert fit_start.collect(str(tmp_path))[(1.8, 2, 16)] == pytest.approx(0.1026)

@@ -27,6 +27,8 @@ def read_run(folder):
                 except ValueError:
                     continue
     if "balance_start_mv" in figures:
+        figures["balance_amp_mv"] = figures.get("amp_mv", figures["balance_start_mv"])
+        figures["bracketed"] = "amp_mv" in figures
         return figures
     windows = [(figures[f"window{k}_amp_mv"], figures[f"window{k}_rate_per_s"]) for k in (1, 2, 3)
                if f"window{k}_rate_per_s" in figures]
@@ -44,13 +46,36 @@ def read_run(folder):
         if (secant > outer) == growing:
             balance = min(max(secant, 0.7 * outer), 1.3 * outer)
     figures["balance_start_mv"] = figures["start_mv"] * balance / windows[0][0]
+    figures["balance_amp_mv"] = balance
+    figures["bracketed"] = False
     print(f"fit_start: {folder}: no bracket, balance taken as {balance:.1f} mV from the windows")
     return figures
 
 
+def balance_start(runs):
+    """The start that lands the first window on the balance, from every run of one point.
+
+    The balance comes from a bracketed run where there is one, else from the run whose first
+    window lies nearest its own estimate. The first window's amplitude is not proportional to
+    the start (at tt with Cp 1 pF, starts of 92 and 180 mV gave 44 and 134 mV), so where two runs
+    have first windows at least 2 % apart, the start is taken on the line through the two whose
+    first windows lie nearest the balance."""
+    if any("window1_amp_mv" not in run for run in runs):
+        return next((run for run in runs if run["bracketed"]), runs[0])["balance_start_mv"]
+    best = min(runs, key=lambda run: (not run["bracketed"],
+                                      abs(run["window1_amp_mv"] - run["balance_amp_mv"])))
+    balance = best["balance_amp_mv"]
+    near = sorted(runs, key=lambda run: abs(run["window1_amp_mv"] - balance))[:2]
+    if len(near) == 2:
+        (start_a, amp_a), (start_b, amp_b) = [(run["start_mv"], run["window1_amp_mv"]) for run in near]
+        if abs(amp_a - amp_b) >= 0.02 * max(amp_a, amp_b):
+            return start_a + (start_b - start_a) * (balance - amp_a) / (amp_b - amp_a)
+    return best["balance_start_mv"]
+
+
 def collect(root):
     """Balance starts keyed by (supply, Cp in pF, code) from every run folder under root."""
-    points = {}
+    runs = {}
     for folder, _, files in os.walk(root):
         if "post.log" not in files:
             continue
@@ -61,8 +86,12 @@ def collect(root):
         key = (figures["vdd"], round(figures["cp_pf"]), round(figures["code"]))
         if round(figures["temp"]) != TEMPERATURES.get(key[0]):
             continue
-        points[key] = figures["balance_start_mv"] * 1e-3
-        print(f"fit_start: vdd {key[0]} V, Cp {key[1]} pF, code {key[2]}: start {points[key] * 1e3:.2f} mV")
+        runs.setdefault(key, []).append(figures)
+    points = {}
+    for key, group in sorted(runs.items()):
+        points[key] = balance_start(group) * 1e-3
+        print(f"fit_start: vdd {key[0]} V, Cp {key[1]} pF, code {key[2]}: start {points[key] * 1e3:.2f} mV "
+              f"from {len(group)} runs")
     return points
 
 
