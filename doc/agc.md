@@ -73,15 +73,39 @@ sees only VA, 0.8 V at ss_cold, and nearly turned the legs off there.
 
 ## Figures
 
-Every figure is from the schematic of `agc` and `trim_dac` with the drawn core extracted,
-simulated on 2026-12-24.
+The rows of the regulator and the DAC (rneg and its code rows, reach_low, reach_high,
+r1_dc_error, r1_dc_error_mc, tau_f, reg_startup, and the blocks' own rows agc_start_current and
+dac_keff) are in the README's results table, with the CI run that made them. The macro runs on
+the drawn core, regulator and DAC, extracted.
 
-FIGURES
+Gate amplitude at the balance, from single runs of the osc bench with the start set near each
+balance (`signoff sim signoff/tine.toml osc --corner C --at cp=.. --at code=.. --at astart=..`,
+2026-12-24, regulator and DAC extracted; the Cp 1 pF points at code 16 and the code 31 points
+with the merged extraction of tools/extract.tcl):
+
+| code | Cp 1 pF | Cp 2 pF | Cp 3 pF |
+|---|---|---|---|
+| 0, tt | 115.8 mV | 101.4 mV | 86.9 mV |
+| 16, tt | 92.5 mV | 78.3 mV | 65.7 mV |
+| 16, ss_cold | 86.5 mV | 74.6 mV | 64.1 mV |
+| 16, ff_hot | 101.8 mV | 88.4 mV | 74.5 mV (extrapolated 0.5 % past the windows) |
+| 31, tt | 62.5 mV | about 47 mV (not bracketed) | about 37 mV (not bracketed) |
+| 31, ff_hot | 73.7 mV | | |
+
+At Cp 1 pF the growth rate stays near +10 /s from 44 to 64 mV and changes to -7 /s by 98 mV (tt),
+which fits the review's finding that Rn peaks near 15 uS at Cp 1 pF and falls above it. The
+balance is sharp, but a start far from it moves by only a few per cent in a run.
 
 ## Start margin against the trim range
 
-FIGURES2
+rneg at the reset code and at the end codes, for every Cp and corner, is judged by the rows rneg,
+rneg_code31_cp1, rneg_code0_cp3 and rneg_codes (README). At the crossings of doc/crossings.md,
+rneg_codes misses only at code 31 with Cp 3 pF (1.15 MOhm at ss 1.62 V 70 C), a pair that no part
+trims to.
 
 ## Open items
 
-OPEN
+- The DAC's units at VA's level give K_eff 6 to 12 % above the unit count (keff_drain_gain in
+  signoff/pending); the law above takes the count.
+- The schematic's output device (w=120 nf=120) and the 120 drawn fingers differ by 3 to 4 % in
+  current (agc_output_nf); the macro runs on the drawn fingers.

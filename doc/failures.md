@@ -507,3 +507,36 @@ or with a scratch copy of dettrip where stated.
 The design keeps attempt 2 with the nMOS beside the pMOS switch and the OTA pair at L=1. The
 bench now checks AMP_HI from 1 ms, the wake limit, and starts the ramp at 1.2 ms. Ten seeds give
 -1.72 to +1.24 mV at tt, +0.66 to +3.88 mV at ss_cold and -2.34 to +0.43 mV at ff_hot.
+
+## Start law wrong by half at Cp 1 pF
+
+The first start law scaled each start by the ratio of the balance to the first window's
+amplitude. At tt with Cp 1 pF a start of 92 mV put the first window at 44 mV, and a start of
+180 mV at 134 mV, so the window is not proportional to the start, and the law's Cp 1 pF point
+(92 mV) left the osc bench growing in every window (the CI run of commit 05248fe: osc_cp at tt
+and reach_high at ff_hot gave no value; xd_headroom read 35.8 mV at ss_cold, Cp 1 pF, far from
+the balance). The bench's moves of the gate amplitude also missed at Cp 1 pF: a move aimed 5 %
+down left the gate 0.5 % up, because the gate follows the core's current at a given motional
+current.
+
+Fix: starts chosen by hand near each balance (`--at astart=`), the law taken on the line through
+the two runs whose first windows lie nearest the balance (tools/fit_start.py), the moves steered
+by the motional current, and a balance just past the windows (within 5 %) taken from a line fitted
+to all three (tools/osc_post.py).
+
+## Extracted regulator and DAC made the macro four times slower
+
+With the sign-off's extraction of the regulator and the DAC, each of the 120 output fingers,
+the 97 units of the K_eff array and the 46 dummies was one device for ngspice: 522 devices and
+2739 equations in the macro, about 13 CPU-minutes an osc point against the 3 of the plan.
+
+Fix: the macro simulates build/pex/agc.spice and build/pex/trim_dac.spice, Magic's extraction of
+the same layouts with parallel devices merged (tools/extract.tcl), and the macro's transient
+benches solve with KLU. A 0.1 ms piece of the osc run took 4.5 s against 16.5 s.
+
+## Crossings
+
+The crossing runs (doc/crossings.md) found the clock reference slow at ff 1.98 V 0 C, the
+comparator's kick and skew over their limits at ff 1.62 V 70 C, the detector's restore off by
+up to 2.4 mV, and rneg at code 31 with Cp 3 pF below 1.3 MOhm at three crossings. None was
+mended yet; each stands in signoff/pending.
