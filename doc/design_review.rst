@@ -231,7 +231,7 @@ results table, with the run that made them; a row that still misses stands in
      - One transient with three windows, Rm stepped for 50 us between them to move the
        amplitude, the growth taken from the motional current, a 92.7 ns step at reltol 1e-4.
      - the README's CPU column
-     - yes
+     - yes, budget missed: 301 s a point in the CI run of commit 0c06a77
    * - D11
      - K_eff was a ratio of units in two cells.
      - moderate
@@ -249,4 +249,5 @@ results table, with the run that made them; a row that still misses stands in
        drain's peak beside its valley.
      - rows duty_cp and xd_valley at the start law; own row xd_headroom; the amplitude of the
        duty bench against the osc bench in the README
-     - yes
+     - yes; within 5 % at tt and ss_cold, missed at ff_hot (Cp 2 pF) and at Cp 1 pF, and
+       xd_headroom missed at ss_cold with Cp 1 pF
