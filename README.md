@@ -100,13 +100,16 @@ run folders' time stamps.
 | resonator_decay (own) | resdecay | resonator | within 1 % of 2Lm/Rm | 0.098 % (tt) | met | 1 s |
 | core_rneg | core_rneg | pierce_core alone, extracted | at least 2.4 MOhm | 2.556 MOhm (ff_hot), signoff/pierce_core.toml | met | |
 | agc_start_current | agc_iout | agc alone, extracted | 0.96 to 1.44 uA | 1.166 (ss_cold) to 1.288 uA (ff_hot), signoff/agc.toml | met | |
-| dac_keff | dac_keff | trim_dac alone, extracted | within 0.5 % | signed off in signoff/trim_dac.toml | met | |
+| dac_keff | dac_keff | trim_dac alone, extracted | within 0.5 % | 0.170 % (ff_hot), signoff/trim_dac.toml, from the CI run of commit fc86f7a | met | |
 
 The rows amp_trim, amp_trim_mc, amp_temp, model_match, agc_loop, trim_bench, trim_reset and the
 flow rows wait for the model, the trim engine and its flow, and stand in `signoff/pending` with
 the missed rows; the stretch rows amp_untrimmed, amp_untrimmed_mc and startup_model are not
 measured yet. signoff/agc.toml and signoff/pierce_core.toml end in SIGNOFF PASS in the same run; it stopped
-at the macro's unlisted misses before signoff/trim_dac.toml.
+at the macro's two misses that were not listed yet, before signoff/trim_dac.toml. The next run,
+on a clean clone of commit fc86f7a with both listed, ended in SIGNOFF OPEN for the macro and
+SIGNOFF PASS for all three cells (18.3 minutes, 123.4 CPU-minutes); its macro figures differ from
+the table's by up to 0.2 % (osc_tt 77.88 against 78.06 mV), which was not traced.
 
 The steady benches start at the start law of bench/start.spice. Against the osc bench's balance
 in the same run, the duty bench's amplitude is 1.8 % low at tt and 1.5 % low at ss_cold (Cp 2
