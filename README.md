@@ -109,7 +109,8 @@ measured yet. signoff/agc.toml and signoff/pierce_core.toml end in SIGNOFF PASS 
 at the macro's two misses that were not listed yet, before signoff/trim_dac.toml. The next run,
 on a clean clone of commit fc86f7a with both listed, ended in SIGNOFF OPEN for the macro and
 SIGNOFF PASS for all three cells (18.3 minutes, 123.4 CPU-minutes); its macro figures differ from
-the table's by up to 0.2 % (osc_tt 77.88 against 78.06 mV), which was not traced.
+the table's by up to 0.8 % (reach_low at ff_hot by 0.74 mV, osc_tt 77.88 against 78.06 mV),
+which was not traced.
 
 The steady benches start at the start law of bench/start.spice. Against the osc bench's balance
 in the same run, the duty bench's amplitude is 1.8 % low at tt and 1.5 % low at ss_cold (Cp 2
