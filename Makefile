@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: test pytest signoff osc blocks start-law crossings trim-step layout plots
+.PHONY: test pytest signoff osc blocks start-law crossings trim-step layout plots model-params
 
 test: layout pytest signoff
 
@@ -87,3 +87,9 @@ plots: $(CELLS:%=doc/%.png)
 
 doc/%.png: build/gds/%.gds tools/plot_layout.py
 	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd png=$@ -rd lyp=$(LYP)
+
+# The model's parameter sets at every corner and Cp, for the logic testbench (tests/cases/model)
+model-params: layout
+	signoff sim signoff/tine.toml modelparams --corner tt,ss_cold,ff_hot --at cp=1e-12,2e-12,3e-12 \
+	    --samples 0 $(JOBS) --out build/model-params
+	$(PYTHON) tools/collect_params.py build/model-params tests/cases/model
