@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: test pytest signoff osc blocks start-law crossings trim-step layout plots
+.PHONY: test pytest signoff osc blocks start-law crossings trim-step layout plots rneg-cp
 
 test: layout pytest signoff
 
@@ -83,7 +83,43 @@ build/pex/%.spice: build/gds/%.gds netlist/%.spice tools/extract.tcl
 # The DAC's drawing reads its unit counts from the generator
 build/gds/trim_dac.gds: tools/gen_trim_dac.py
 
-plots: $(CELLS:%=doc/%.png)
+# Plots of the drawn cells and of the datasheet. Each datasheet plot is drawn from the run
+# folder that its variable names, so that the datasheet can name the run: RNEG_RUN from make
+# rneg-cp, SIGNOFF_RUN from make signoff (or a CI run's build/signoff/tine), MODEL_RUN from the
+# model's target.
+RNEG_RUN ?= build/rneg-cp
+SIGNOFF_RUN ?= build/signoff/tine
+MODEL_RUN ?= build/model
+SHEET_PLOTS := doc/rneg_cp.png doc/duty.png doc/amp_codes.png doc/startup.png
+
+plots: $(CELLS:%=doc/%.png) $(SHEET_PLOTS)
 
 doc/%.png: build/gds/%.gds tools/plot_layout.py
 	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd png=$@ -rd lyp=$(LYP)
+
+# Negative resistance at the reset code against Cp at every corner, about a minute of CPU
+RNEG_CP := 1e-12,1.5e-12,2e-12,2.5e-12,3e-12
+rneg-cp: layout
+	signoff sim signoff/tine.toml rneg --corner tt,ss_cold,ff_hot --at cp=$(RNEG_CP) --samples 0 \
+	    $(or $(JOBS),-j 2) --out build/rneg-cp
+
+build/rneg-cp/spec/values.csv:
+	$(MAKE) rneg-cp
+
+build/plot-packages.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+SHEET_PLOT = $(PYTHON) tools/sheet_plots.py
+doc/rneg_cp.png: $(RNEG_RUN)/spec/values.csv tools/sheet_plots.py | build/plot-packages.stamp
+	$(SHEET_PLOT) rneg $< $@
+
+doc/duty.png: $(SIGNOFF_RUN)/spec/values.csv tools/sheet_plots.py | build/plot-packages.stamp
+	$(SHEET_PLOT) duty $< $@
+
+doc/amp_codes.png: $(MODEL_RUN)/codes.csv tools/sheet_plots.py | build/plot-packages.stamp
+	$(SHEET_PLOT) codes $< $@
+
+doc/startup.png: $(MODEL_RUN)/startup.csv tools/sheet_plots.py | build/plot-packages.stamp
+	$(SHEET_PLOT) startup $< $@
