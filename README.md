@@ -7,6 +7,9 @@ hold about 80 mV peak at the gate. A squaring comparator turns the gate signal i
 clock. A 5-bit trim DAC sets the regulator's set point, and a peak detector with a comparator,
 switched on only during trim, tells the tester which side of the reference the amplitude lies.
 
+The [datasheet](doc/datasheet.md) gives the pins, the electrical characteristics and the trim
+sequence for the tester.
+
 The circuits are hand-written SPICE on nfet_01v8, pfet_01v8 and cap_mim_m3_1 only, simulated with
 ngspice 45. The Pierce core, the regulator and the trim DAC are drawn in Magic from the kit's
 device generators, and every macro row runs on their extracted netlists. The bias block, the clock

@@ -540,3 +540,15 @@ The crossing runs (doc/crossings.md) found the clock reference slow at ff 1.98 V
 comparator's kick and skew over their limits at ff 1.62 V 70 C, the detector's restore off by
 up to 2.4 mV, and rneg at code 31 with Cp 3 pF below 1.3 MOhm at three crossings. None was
 mended yet; each stands in signoff/pending.
+
+## rneg sweep against Cp stopped on two single-Cp rows
+
+The first `make rneg-cp` (on 2026-12-24, at commit c5bd3fa, corners tt, ss_cold and ff_hot) ran
+every point and then stopped with an error. The sweep's `--at cp=` replaces the single Cp of
+rneg_code31_cp1 and rneg_code0_cp3, so those rows were judged at every Cp and read 1.365 MOhm
+(ss_cold, code 31, Cp 3 pF) and 1.611 MOhm (ff_hot, code 0, Cp 1 pF) against 1.65, and
+`signoff sim` exits 1 on a missed row.
+
+Fix: the target ignores the command's exit status, as `make osc` does, and stops only when a
+point gave no figure. The two rows are judged at their own Cp by the sign-off run, not by the
+sweep.
