@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: test pytest signoff osc blocks start-law crossings trim-step layout plots rneg-cp model-params
+.PHONY: test pytest signoff osc blocks start-law crossings trim-step layout plots rneg-cp model-params model-record
 
 test: layout pytest signoff
 
@@ -132,3 +132,11 @@ doc/amp_codes.png: $(MODEL_RUN)/codes.csv tools/sheet_plots.py | build/plot-pack
 
 doc/startup.png: $(MODEL_RUN)/startup.csv tools/sheet_plots.py | build/plot-packages.stamp
 	$(SHEET_PLOT) startup $< $@
+
+# Long records on the model from the parameter sets of make model-params: the amplitude at every
+# code at Cp 1, 2 and 3 pF, and the start-up envelope at Cp 2 pF, at every corner
+model-record:
+	$(PYTHON) tools/model_record.py tests/cases/model $(MODEL_RUN)
+
+$(MODEL_RUN)/codes.csv $(MODEL_RUN)/startup.csv:
+	$(MAKE) model-record

@@ -28,6 +28,11 @@ module tine_bench;
     $display("current_ua = %.4f", dut.regulator_current(amp, code) * 1e6);
   endtask
 
+  // Steady amplitude at every code
+  task automatic every_code();
+    for (int c = 0; c < 32; c++) $display("code_%0d = %.4f", c, dut.balance_amplitude(c) * 1e3);
+  endtask
+
   // Amplitude after a trim step at the regulated point
   task automatic trim_step();
     real start_amp, end_amp, peak, overshoot;
@@ -74,7 +79,7 @@ module tine_bench;
   endtask
 
   initial begin
-    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model: no +mode=balance|step|startup");
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model: no +mode=balance|codes|step|startup");
     if (!$value$plusargs("code=%d", code)) code = 16;
     if (!$value$plusargs("step_code=%d", step_code)) step_code = code + 4;
     if (!$value$plusargs("settle_s=%f", settle_s)) settle_s = 1.0;
@@ -89,6 +94,7 @@ module tine_bench;
     if (mode == "balance") balance();
     else if (mode == "step") trim_step();
     else if (mode == "startup") startup();
+    else if (mode == "codes") every_code();
     else $fatal(1, "model: unknown mode %s", mode);
     if (record_fd) $fclose(record_fd);
     $finish;
