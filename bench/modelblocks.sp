@@ -7,12 +7,13 @@
 .option klu
 
 .control
-save v(xg) v(xd) v(vdd) v(clk) v(amp_hi) i(vsup) i(vxdhold) v(xdut.vng) v(xdut.vd2)
+save v(xg) v(xd) v(vdd) v(detinfo) v(clk) v(amp_hi) i(vsup) i(vxdhold) v(xdut.vng) v(xdut.vd2)
 let fs = 107.874k
 let pi2 = 2 * pi
 
 * Loop variables in the first plot, so that every analysis sees them
 let xg0 = 0
+let detector_wanted = 1
 let vd2_quiet = 0
 let xd0 = 0
 let idd0 = 0
@@ -74,6 +75,7 @@ let iout = 0
 op
 let xg0 = v(xg)
 let xd0 = v(xd)
+let detector_wanted = v(detinfo)
 let vdd_value = v(vdd)
 let vd2_quiet = v(xdut.vd2)
 echo "start_vd2_v = $&vd2_quiet"
@@ -110,14 +112,18 @@ while k < 8
   let k = k + 1
 end
 
-* Detector and comparator: the enable rises at 20 us on a gate at 72 mV, the drain held, and
-* from 1.2 ms the amplitude rises by 15 V/s until AMP_HI trips
+* Detector and comparator, unless the bench asks for the envelope alone: the enable rises at 20 us on a gate at 72 mV, the drain held, and
+* from 0.9 ms the amplitude rises by 20 V/s until AMP_HI trips
+if detector_wanted = 0
+  echo "modelblocks: the detector and the comparator are not simulated"
+  quit 0
+end
 alterparam code = 16
 alterparam xgdc = $&xg0
 alterparam amp1 = 72m
 alterparam stair = 10m
-alterparam slope = 15
-alterparam tramp = 1.2m
+alterparam slope = 20
+alterparam tramp = 0.9m
 alterparam ten = 20u
 reset
 alter r.xres.rm = 1e15
@@ -126,23 +132,27 @@ alter vxdhold dc = $&xd0
 alter rdrive = 10k
 alter rpden = 1e15
 alter ren = 1k
-tran 0.25u 2.4m 0 0.25u
+tran 0.25u 1.6m 0 0.25u
 let vhalf = vdd_value / 2
-meas tran clk_high avg v(clk) from=0.7m to=1.2m
-meas tran gate_top max v(xg) from=0.7m to=1.2m
-meas tran gate_bottom min v(xg) from=0.7m to=1.2m
+meas tran clk_high avg v(clk) from=0.5m to=0.9m
+meas tran gate_top max v(xg) from=0.5m to=0.9m
+meas tran gate_bottom min v(xg) from=0.5m to=0.9m
 let duty = clk_high / vdd_value
 let gate_amp = (gate_top - gate_bottom) / 2
 echo "clk_duty = $&duty $&gate_amp"
 let wrong = -1
-meas tran wrong when v(amp_hi)=$&vhalf fall=last from=20u to=1.2m
+meas tran wrong when v(amp_hi)=$&vhalf fall=last from=20u to=0.9m
 let wake = 0
 if wrong > 0
   let wake = wrong - 20u
 end
 echo "det_wake_s = $&wake"
+if wrong > 0.85m
+  echo "modelblocks: AMP_HI was still wrong at $&wrong s, too close to the ramp"
+  quit 1
+end
 let rise = -1
-meas tran rise when v(amp_hi)=$&vhalf rise=1 td=1.2m
+meas tran rise when v(amp_hi)=$&vhalf rise=1 td=0.9m
 if rise < 0
   echo "modelblocks: AMP_HI did not rise on the ramp"
   quit 1

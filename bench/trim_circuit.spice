@@ -3,7 +3,7 @@
 * Every simulation of one trim point uses this text, so that a mismatch sample draws the same
 * devices in each; the decks differ only in their control sections.
 .param code=16 cp=2p ibias=20n vref=80m pden=0 dvdd=0 astart=80m
-.param xgdc=0 ten=1 stair=0.6m
+.param xgdc=0 ten=1 stair=0.6m detector=1
 .param amp1=0 amp2=0 amp3=0 amp4=0 amp5=0 amp6=0 slope=0 tramp=1
 .include bench/harness.spice
 .include bench/resonator.spice
@@ -37,3 +37,6 @@ rdrive xgs XG 1e15
 * Detector enable that rises at ten from a CMOS driver, open unless altered
 ven en_src 0 pwl(0 0 {ten} 0 {ten+100n} {vdd})
 ren en_src PD_EN 1e15
+
+* Whether the model bench wants the detector and the comparator, for its control section
+vdetinfo detinfo 0 {detector}

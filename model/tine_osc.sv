@@ -23,7 +23,7 @@ module tine_osc (
   real c1_f, c2_f, c3_f, n_core, ut_v;
   real i_max_a, m_exp, keff_gain, tau_reg_s;
   real stair1_v, stair2_v, stair3_v, kappa1_per_v, kappa2_per_v, kappa3_per_v;
-  real trip_v, chatter_v, wake_s, det_supply_a;
+  real detector_known, trip_v, chatter_v, wake_s, det_supply_a;
   real clk_offset_v, clk_min_v, static_a, clk_load_f, vdd_v, noise_v;
 
   // State
@@ -53,6 +53,7 @@ module tine_osc (
     else if (name == "kappa1_per_v") kappa1_per_v = value;
     else if (name == "kappa2_per_v") kappa2_per_v = value;
     else if (name == "kappa3_per_v") kappa3_per_v = value;
+    else if (name == "detector_known") detector_known = value;
     else if (name == "trip_v") trip_v = value;
     else if (name == "chatter_v") chatter_v = value;
     else if (name == "wake_s") wake_s = value;
@@ -83,7 +84,7 @@ module tine_osc (
       if (!set_parameter(name, value)) $fatal(1, "tine_osc: unknown parameter %s in %s", name, path);
     end
     $fclose(fd);
-    if (found != 28) $fatal(1, "tine_osc: %s holds %0d parameters, not 28", path, found);
+    if (found != 29) $fatal(1, "tine_osc: %s holds %0d parameters, not 29", path, found);
   endfunction
 
   // Modified Bessel functions of orders 0 and 1
@@ -232,7 +233,10 @@ module tine_osc (
     dither = 16'hace1;
   end
 
-  always @(posedge pd_en) enabled_at = $realtime;
+  always @(posedge pd_en) begin
+    if (detector_known == 0.0) $fatal(1, "tine_osc: PD_EN rose, but the detector's parameters were not simulated");
+    enabled_at = $realtime;
+  end
 
   // Detector flag: wrong for the wake time after the enable, and flickering within the hold's
   // ripple of the trip amplitude

@@ -74,9 +74,9 @@ def transistor_balance(folder, code, start_v):
     return need(values, "amp_mv", "osc_post"), values
 
 
-def parameters(folder, temp=None):
+def parameters(folder, temp=None, detector=True):
     print("model: parameters from the blocks in place", flush=True)
-    argv = [str(folder)] + (["--temp", str(temp)] if temp is not None else [])
+    argv = [str(folder)] + (["--temp", str(temp)] if temp is not None else []) + ([] if detector else ["--no-detector"])
     saved = sys.argv
     sys.argv = ["model_params.py"] + argv
     try:
@@ -87,7 +87,7 @@ def parameters(folder, temp=None):
 
 def modelcmp(folder):
     """Model against transistors at the reset code."""
-    params = parameters(folder)
+    params = parameters(folder, detector=False)
     predicted = need(model(folder, params, "balance", code=RESET_CODE), "amp_mv", "the model")
     print(f"model_mv = {predicted:.4f}")
     measured, _ = transistor_balance(folder, RESET_CODE, predicted * 1e-3)
@@ -97,7 +97,7 @@ def modelcmp(folder):
 
 def agcloop(folder):
     """Overshoot of the amplitude after a 4-LSB trim step at the regulated point."""
-    params = parameters(folder)
+    params = parameters(folder, detector=False)
     values = model(folder, params, "step", code=RESET_CODE, step_code=RESET_CODE + 4, settle_s=1.0)
     for name in ("start_mv", "final_mv", "overshoot_pct"):
         print(f"{name} = {need(values, name, 'the model'):.4f}")
@@ -105,7 +105,7 @@ def agcloop(folder):
 
 def startup(folder, record=None):
     """Time from the supply step to 90 % of the steady amplitude."""
-    params = parameters(folder)
+    params = parameters(folder, detector=False)
     options = {"code": RESET_CODE, "record_s": 4.0}
     if record:
         options["record"] = record
@@ -143,7 +143,7 @@ def ampt(folder):
     search_folder.mkdir(parents=True, exist_ok=True)
     code, _, _ = search(search_folder, parameters(search_folder, temp=27))
     print(f"code = {code}")
-    params = parameters(folder)
+    params = parameters(folder, detector=False)
     predicted = need(model(folder, params, "balance", code=code), "amp_mv", "the model")
     print(f"amp_model_mv = {predicted:.4f}")
     measured, _ = transistor_balance(folder, code, predicted * 1e-3)

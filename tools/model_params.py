@@ -149,17 +149,31 @@ def mirror_current(levels, currents, level):
     return float(np.exp(np.interp(level, levels, np.log(currents))))
 
 
+UNKNOWN_DETECTOR = {"detector_known": 0, "trip_v": 0.0, "chatter_v": 0.0, "wake_s": 0.0, "det_supply_a": 0.0,
+                    "clk_offset_v": 0.0}
+
+
+def measured_detector(whole):
+    duty, duty_amplitude = numbers(whole, "clk_duty", 2)
+    return {"detector_known": 1, "trip_v": numbers(whole, "det_trip_v", 1)[0], "chatter_v": CHATTER_V,
+            "wake_s": numbers(whole, "det_wake_s", 1)[0], "det_supply_a": numbers(whole, "det_supply_a", 1)[0],
+            "clk_offset_v": duty_amplitude * math.sin(math.pi * (duty - 0.5))}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="run folder for the decks and the parameters")
     parser.add_argument("--temp", type=float, help="simulate the blocks at this temperature, not the corner's")
+    parser.add_argument("--no-detector", action="store_true", help="leave the detector and the comparator out, for "
+                        "benches that never enable the detector and read no clock duty; the model then refuses PD_EN")
     args = parser.parse_args()
     folder = Path(args.folder)
     temp = args.temp if args.temp is not None else float(__import__("os").environ["SIGNOFF_TEMP"])
     ut = BOLTZMANN_OVER_Q * (temp + 273.15)
 
     print("model: blocks of the whole macro", flush=True)
-    _, whole = run("bench/modelblocks.sp", folder, temperature=args.temp)
+    _, whole = run("bench/modelblocks.sp", folder, parameters={"detector": 0 if args.no_detector else 1},
+                   temperature=args.temp)
     xg0 = numbers(whole, "start_xg_v", 1)[0]
     xd0 = numbers(whole, "start_xd_v", 1)[0]
     idd0 = numbers(whole, "start_idd_a", 1)[0]
@@ -191,17 +205,12 @@ def main():
 
     core_params, core_error = fit_core(core[:, 0], core[:, 1], core[:, 2], core[:, 3], ut)
     regulator_params, regulator_error = fit_regulator(quiet_currents, stairs)
-    duty, duty_amplitude = numbers(whole, "clk_duty", 2)
     start_current = [current for code, current in quiet_currents if code == 16][0]
 
     params = {
         "lm_h": LM, "cm_f": CM, "rm_ohm": RM, **core_params, "ut_v": ut, **regulator_params,
         "tau_reg_s": tau_settle,
-        "trip_v": numbers(whole, "det_trip_v", 1)[0],
-        "chatter_v": CHATTER_V,
-        "wake_s": numbers(whole, "det_wake_s", 1)[0],
-        "det_supply_a": numbers(whole, "det_supply_a", 1)[0],
-        "clk_offset_v": duty_amplitude * math.sin(math.pi * (duty - 0.5)),
+        **(UNKNOWN_DETECTOR if args.no_detector else measured_detector(whole)),
         "clk_min_v": CLOCK_MIN_V,
         "static_a": idd0 - start_current,
         "clk_load_f": CLOCK_LOAD_F,
@@ -214,6 +223,8 @@ def main():
         out.write("# tine_osc model parameters, written by tools/model_params.py from the block simulations in "
                   f"{folder} (corner {__import__('os').environ.get('SIGNOFF_CORNER')}, "
                   f"seed {__import__('os').environ.get('SIGNOFF_SEED') or 'none'}, {temp:g} C)\n")
+        if args.no_detector:
+            out.write("# The detector and the comparator were not simulated: detector_known is 0\n")
         for name, value in params.items():
             out.write(f"{name} {value:.6g}\n")
     print(f"model: parameters in {path}; Rn and X fit within {core_error * 100:.1f} %, "
