@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: test pytest signoff osc blocks start-law crossings trim-step layout plots
+.PHONY: test pytest signoff osc blocks start-law crossings trim-step layout plots logic flow
 
 test: layout pytest signoff
 
@@ -87,3 +87,15 @@ plots: $(CELLS:%=doc/%.png)
 
 doc/%.png: build/gds/%.gds tools/plot_layout.py
 	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd png=$@ -rd lyp=$(LYP)
+
+# Trim engine: its testbench and reset test in Icarus, and the stock OpenROAD flow in build/flow.
+# Each exits non-zero only when a bench gave no figure.
+logic:
+	-signoff sim signoff/tine.toml logic reset --corner tt --out build/logic-sim
+	@cat build/logic-sim/spec/table.md
+	@! grep -q "not measured" build/logic-sim/spec/table.md
+
+flow:
+	-signoff sim signoff/tine.toml flow --corner tt --out build/flow-sim
+	@cat build/flow-sim/spec/table.md
+	@! grep -q "not measured" build/flow-sim/spec/table.md

@@ -540,3 +540,14 @@ The crossing runs (doc/crossings.md) found the clock reference slow at ff 1.98 V
 comparator's kick and skew over their limits at ff 1.62 V 70 C, the detector's restore off by
 up to 2.4 mV, and rneg at code 31 with Cp 3 pF below 1.3 MOhm at three crossings. None was
 mended yet; each stands in signoff/pending.
+
+## Trim engine flow: hold repair ran out of buffers
+
+The first constraints of the trim engine gave CLK a clock uncertainty of 1 ns. OpenSTA applies it
+to hold as well as setup, so every flop-to-flop path of the synchronisers and the counter missed
+hold by up to 0.79 ns, and the repair after clock tree synthesis stopped at its buffer limit with
+RSZ-0060 (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` in build/flow, 2026-12-24).
+With a 9.27 us period the setup margin is several microseconds, so the uncertainty bought nothing.
+
+Fix: the SDC sets no clock uncertainty. The 5 % derate stays on every delay, and the flow
+repairs hold to a margin of 0.1 ns at both corners.
