@@ -41,7 +41,12 @@ module tine_trim_codes_tb;
             .check(check_bank)
         );
 
-        initial target.name = $sformatf("target %0d, start %s", code, PULSED ? "pulse" : "high");
+        initial begin
+            if (PULSED)
+                target.name = $sformatf("target %0d, start pulse", code);
+            else
+                target.name = $sformatf("target %0d, start high", code);
+        end
     end
 
     trim_case #(.NAME("AMP_HI stuck high"), .FLAG(STUCK_HIGH)) stuck_high (

@@ -71,9 +71,9 @@ module trim_case
             above <= #(RESPONSE_NS) (trim <= target);
     end
 
-    // Draw a new chatter level now and then; near the trip code the flag follows it
-    always #(CHATTER_NS) begin
-        if (FLAG == CHATTER) begin
+    // Draw a new chatter level now and then; at the trip code the flag follows it
+    if (FLAG == CHATTER) begin : chatter_source
+        always #(CHATTER_NS) begin
             noise = $random(seed) & 1;
             if (trim == target)
                 above <= #(RESPONSE_NS) noise;
@@ -125,6 +125,7 @@ module trim_case
         real cycles;
         int expected_cycles;
         int failures_before;
+        string verdict;
 
         failures_before = failures;
 
@@ -140,13 +141,15 @@ module trim_case
             fail(name, $sformatf("code moved after done (%0d at done)", code_at_done));
         if (done === 1'b1 && (cycles < expected_cycles - 0.5 || cycles > expected_cycles + 0.5))
             fail(name, $sformatf("search took %.1f cycles, expected %0d", cycles, expected_cycles));
+        verdict = ", ok";
+        if (failures > failures_before)
+            verdict = ", failed";
         if (low_ok == high_ok)
             $display("  %s: picked %0d, expected %0d, %.3f s, %0d searches%s", name, trim,
-                low_ok, (done_at - started_at) * 1e-9, searches, failures > failures_before ? "" : ", ok");
+                low_ok, (done_at - started_at) * 1e-9, searches, verdict);
         else
             $display("  %s: picked %0d, %0d or %0d is right (chatter band), %.3f s, %0d searches%s",
-                name, trim, low_ok, high_ok, (done_at - started_at) * 1e-9, searches,
-                failures > failures_before ? "" : ", ok");
+                name, trim, low_ok, high_ok, (done_at - started_at) * 1e-9, searches, verdict);
     end
 
 endmodule
