@@ -552,3 +552,14 @@ rneg_code31_cp1 and rneg_code0_cp3, so those rows were judged at every Cp and re
 Fix: the target ignores the command's exit status, as `make osc` does, and stops only when a
 point gave no figure. The two rows are judged at their own Cp by the sign-off run, not by the
 sweep.
+
+## Trim engine flow: hold repair ran out of buffers
+
+The first constraints of the trim engine gave CLK a clock uncertainty of 1 ns. OpenSTA applies it
+to hold as well as setup, so every flop-to-flop path of the synchronisers and the counter missed
+hold by up to 0.79 ns, and the repair after clock tree synthesis stopped at its buffer limit with
+RSZ-0060 (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` in build/flow, 2026-12-24).
+With a 9.27 us period the setup margin is several microseconds, so the uncertainty bought nothing.
+
+Fix: the SDC sets no clock uncertainty. The 5 % derate stays on every delay, and the flow
+repairs hold to a margin of 0.1 ns at both corners.
