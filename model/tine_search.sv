@@ -5,7 +5,7 @@
 module tine_search;
 
   logic power_good = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n;
   logic start = 1'b0;
   logic clk, amp_hi, pd_en, done;
   logic [4:0] trim;
@@ -18,6 +18,7 @@ module tine_search;
   // Supply step, then the reset released and start tied high, as at power-up
   initial begin
     if (!$value$plusargs("limit_s=%f", limit_s)) limit_s = 20.0;
+    rst_n = 1'b0;
     #1;
     power_good = 1'b1;
     #1us;

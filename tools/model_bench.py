@@ -40,7 +40,10 @@ def simulate(folder, sources, top, plusargs, name):
     for line in done.stdout.splitlines():
         match = VALUE.match(line.strip())
         if match:
-            values[match.group(1)] = float(match.group(2))
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{name} printed {line.strip()!r}, which is not a number") from None
     return values
 
 
@@ -59,8 +62,10 @@ def need(values, name, where):
 
 def transistor_balance(folder, code, start_v):
     """Gate amplitude by envelope balance on transistors at a code, started at start_v."""
-    run_folder, _ = run("bench/osc.sp", folder, parameters={"code": code, "astart": f"{start_v:.6g}"},
-                        name=f"osc_code{code}")
+    parameters = {"code": code}
+    if start_v is not None:
+        parameters["astart"] = f"{start_v:.6g}"
+    run_folder, _ = run("bench/osc.sp", folder, parameters=parameters, name=f"osc_code{code}")
     done = subprocess.run([sys.executable, str(ROOT / "tools/osc_post.py")], capture_output=True, text=True,
                           env=dict(os.environ, SIGNOFF_DIR=str(run_folder)), cwd=ROOT)
     (run_folder / "post.log").write_text(done.stdout + done.stderr)
@@ -130,7 +135,7 @@ def trim(folder):
     print(f"model: the untrimmed amplitude is the model's at the reset code")
     print(f"amp_untrimmed_mv = {untrimmed:.4f}")
     print(f"amp_model_mv = {predicted:.4f}")
-    measured, post = transistor_balance(folder, code, predicted * 1e-3)
+    measured, post = transistor_balance(folder, code, None)
     print(f"amp_mv = {measured:.4f}")
     if "duty_pct" in post:
         print(f"duty_pct = {post['duty_pct']:.4f}")
