@@ -13,6 +13,7 @@ let pi2 = 2 * pi
 
 * Loop variables in the first plot, so that every analysis sees them
 let xg0 = 0
+let vng0 = 0
 let detector_wanted = 1
 let vd2_quiet = 0
 let xd0 = 0
@@ -21,28 +22,6 @@ let value = 0
 let k = 0
 let n = 0
 let ioff = 0
-let core_ua = vector(8)
-let core_ua[0] = 0.1
-let core_ua[1] = 0.2
-let core_ua[2] = 0.35
-let core_ua[3] = 0.5
-let core_ua[4] = 0.7
-let core_ua[5] = 1.0
-let core_ua[6] = 1.4
-let core_ua[7] = 2.0
-let codes = vector(5)
-let codes[0] = 0
-let codes[1] = 8
-let codes[2] = 16
-let codes[3] = 24
-let codes[4] = 31
-let stairs = vector(6)
-let stairs[0] = 40m
-let stairs[1] = 60m
-let stairs[2] = 75m
-let stairs[3] = 90m
-let stairs[4] = 105m
-let stairs[5] = 120m
 let early = 0
 let late = 0
 let decay = 0
@@ -75,6 +54,7 @@ let iout = 0
 op
 let xg0 = v(xg)
 let xd0 = v(xd)
+let vng0 = v(xdut.vng)
 let detector_wanted = v(detinfo)
 let vdd_value = v(vdd)
 let vd2_quiet = v(xdut.vd2)
@@ -93,24 +73,38 @@ echo "det_supply_a = $&value"
 alterparam pden=0
 reset
 
-* Core alone against its current: output mirror off, motional branch open, a bench current
-* into the drain
+* Core's current against its gate level: the output mirror held off, the motional branch open,
+* a bench current into the drain
 alter r.xres.rm = 1e15
 alter rhold = 1
 alter vhold dc = 0
 let k = 0
 while k < 8
-  let value = core_ua[$&k] * 1e-6
+  let value = 0.1u * 1.6 ^ k
   alter icore dc = $&value
+  op
+  let xg_dc = v(xg)
+  echo "gate_$&k = $&value $&xg_dc"
+  let k = k + 1
+end
+alter icore dc = 0
+
+* Core's Rn and X at fs with the output mirror on, its filter node held at eight levels about
+* its quiet one; the current follows from the gate level above
+let k = 0
+while k < 8
+  let value = vng0 - 0.11 + k * 0.02
+  alter vhold dc = $&value
   op
   let xg_dc = v(xg)
   ac lin 1 $&fs $&fs
   let zin = v(xg) - v(xd)
   let rn = -real(zin)
   let xc = imag(zin)
-  echo "core_$&k = $&value $&xg_dc $&rn $&xc"
+  echo "core_$&k = $&xg_dc $&rn $&xc"
   let k = k + 1
 end
+alter rhold = 1e15
 
 * Detector and comparator, unless the bench asks for the envelope alone: the enable rises at 20 us on a gate at 72 mV, the drain held, and
 * from 0.9 ms the amplitude rises by 20 V/s until AMP_HI trips

@@ -26,6 +26,7 @@ module tine_bench;
     $display("amp_mv = %.4f", amp * 1e3);
     $display("tau_env_ms = %.3f", dut.envelope_tau(code) * 1e3);
     $display("current_ua = %.4f", dut.regulator_current(amp, code) * 1e6);
+    $display("slope_per_s = %.4f", dut.settled_slope(amp, code));
   endtask
 
   // Steady amplitude at every code

@@ -204,6 +204,14 @@ module tine_osc (
     return -1.0 / slow;
   endfunction
 
+  // Growth against ln A with the regulator settled at each amplitude
+  function automatic real settled_slope(input real amp, input int code);
+    real da;
+    da = amp * 1e-3;
+    return amp * (growth_rate(amp + da, regulator_current(amp + da, code))
+                  - growth_rate(amp - da, regulator_current(amp - da, code))) / (2.0 * da);
+  endfunction
+
   // Clock duty at an amplitude, from the comparator's offset
   function automatic real clock_duty(input real amp);
     real ratio;

@@ -178,7 +178,16 @@ def main():
     xd0 = numbers(whole, "start_xd_v", 1)[0]
     idd0 = numbers(whole, "start_idd_a", 1)[0]
     vd2_whole = numbers(whole, "start_vd2_v", 1)[0]
-    core = np.array([numbers(whole, f"core_{k}", 4) for k in range(8)])
+    gate = np.array([numbers(whole, f"gate_{k}", 2) for k in range(8)])
+    mirror_on = np.array([numbers(whole, f"core_{k}", 3) for k in range(8)])
+    if np.any(np.diff(gate[:, 1]) <= 0):
+        raise FitError("the core's gate level does not rise with its current")
+    inside = (mirror_on[:, 0] >= gate[0, 1]) & (mirror_on[:, 0] <= gate[-1, 1])
+    if inside.sum() < 5:
+        raise FitError(f"only {inside.sum()} of the core's Rn points lie within its current calibration")
+    mirror_on = mirror_on[inside]
+    currents = np.exp(np.interp(mirror_on[:, 0], gate[:, 1], np.log(gate[:, 0])))
+    core = np.column_stack([currents, mirror_on])
 
     print("model: regulator in place", flush=True)
     _, front = run("bench/modelreg.sp", folder, parameters={"xgdc": xg0, "xddc": xd0}, temperature=args.temp)
