@@ -261,7 +261,7 @@ module tine_osc (
   always begin
     real period, step_s, duty, target;
     int code;
-    if (!power_good) begin
+    if (power_good !== 1'b1) begin
       clk = 1'b0;
       amp_hi = 1'b0;
       amplitude = 0.0;

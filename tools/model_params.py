@@ -188,6 +188,8 @@ def main():
     mirror_on = mirror_on[inside]
     currents = np.exp(np.interp(mirror_on[:, 0], gate[:, 1], np.log(gate[:, 0])))
     core = np.column_stack([currents, mirror_on])
+    # Keep one point past the peak of Rn: further out the drain leaves saturation (ss_cold, Cp 1 pF)
+    core = core[:int(np.argmax(core[:, 2])) + 2]
 
     print("model: regulator in place", flush=True)
     _, front = run("bench/modelreg.sp", folder, parameters={"xgdc": xg0, "xddc": xd0}, temperature=args.temp)
