@@ -12,13 +12,15 @@ module tine_trim (
     output logic       done
 );
 
-    // Waits in cycles of CLK (9.27 us). START_CYCLES covers the oscillator's start-up from a
-    // few millivolts and the detector's wake time, STEP_CYCLES five closed-loop envelope time
-    // constants of the slowest part and the wake time.
-    localparam int START_CYCLES = 2 ** 18;
-    localparam int STEP_CYCLES = 2 ** 16;
+    // Waits in cycles of CLK (9.27 us), 1.215 s each. START_CYCLES covers the model's slowest
+    // start-up from 3 mV to within 1 % of the balance (0.60 s) and the detector's wake time,
+    // STEP_CYCLES five closed-loop envelope time constants of the slowest code (0.76 s) and the
+    // wake time.
+    localparam int START_CYCLES = 2 ** 17;
+    localparam int STEP_CYCLES = 2 ** 17;
     localparam int SAMPLE_GAP = 2 ** 6;
-    localparam int COUNT_BITS = $clog2(START_CYCLES);
+    localparam int LONGEST_WAIT = START_CYCLES > STEP_CYCLES ? START_CYCLES : STEP_CYCLES;
+    localparam int COUNT_BITS = $clog2(LONGEST_WAIT);
     localparam logic [4:0] RESET_CODE = 5'd16;
 
     typedef enum logic [1:0] {

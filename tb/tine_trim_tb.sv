@@ -9,7 +9,8 @@ module tine_trim_tb;
     localparam int RESET_CODE = 16;
     localparam real SETTLED = 0.01;
 
-    logic       power_good;
+    // power_good is 0 from the start, because the model's loop spins in zero time on an X
+    logic       power_good = 1'b0;
     logic       rst_n;
     logic       start;
     logic       clk;
@@ -46,6 +47,7 @@ module tine_trim_tb;
     real   balance[CODES];
     real   reset_balance;
     real   powered_at;
+    real   enabled_at;
     real   outside_at;
     real   decided_at;
     logic  in_start_wait;
@@ -58,8 +60,14 @@ module tine_trim_tb;
             outside_at = $realtime;
     end
 
-    always @(posedge clk) begin
-        if (frequency < slowest_frequency)
+    always @(posedge pd_en) begin
+        if (enabled_at == 0)
+            enabled_at = $realtime;
+    end
+
+    // Note the slowest clock at each decision
+    always @(engine.trial) begin
+        if (frequency > 0 && frequency < slowest_frequency)
             slowest_frequency = frequency;
     end
 
@@ -80,19 +88,21 @@ module tine_trim_tb;
 
         if (!$value$plusargs("tine_case=%s", name))
             name = "model";
-        power_good = 1'b0;
         rst_n = 1'b0;
         start = 1'b1;
         in_start_wait = 1'b0;
         outside_at = 0;
+        enabled_at = 0;
         decided_at = 0;
         slowest_frequency = 1e9;
 
         // Codes that the search may pick: the largest code above the trip amplitude, or its
-        // neighbour where both lie within the detector's chatter band
-        trip = osc.trip_amplitude;
-        band = osc.chatter_band;
-        wake = osc.wake_time;
+        // neighbour where both lie within the detector's chatter band. Wait 1 ns for the model
+        // to read its parameters.
+        #1;
+        trip = osc.trip_v;
+        band = osc.chatter_v;
+        wake = osc.wake_s;
         for (int code = 0; code < CODES; code++)
             balance[code] = osc.balance_amplitude(code);
         reset_balance = balance[RESET_CODE];
@@ -156,12 +166,13 @@ module tine_trim_tb;
         disable fork;
         #(100e3);
 
-        // Settling of the start-up and of each step against the engine's waits
-        settle = (outside_at - powered_at) * 1e-9;
+        // Settling of the start-up and of each step against the engine's waits. The start wait
+        // counts from the first edges of CLK, when PD_EN rises.
+        settle = (outside_at - enabled_at) * 1e-9;
         start_wait = engine.START_CYCLES / slowest_frequency;
         step_wait = (engine.STEP_CYCLES - 2 * engine.SAMPLE_GAP - 2) / slowest_frequency;
-        $display("%s: start-up to 1 %% at code %0d %.3f s, start wait %.3f s (%.0f Hz)", name,
-            RESET_CODE, settle, start_wait, slowest_frequency);
+        $display("%s: PD_EN at %.3f ms, start-up to 1 %% at code %0d %.3f s later, start wait %.3f s (%.0f Hz)",
+            name, (enabled_at - powered_at) * 1e-6, RESET_CODE, settle, start_wait, slowest_frequency);
         $display("%s: slowest envelope %.1f ms at code %0d, first sample %.3f s after each step",
             name, slowest_tau * 1e3, slowest_code, step_wait);
         if (settle + wake > start_wait)

@@ -563,3 +563,24 @@ With a 9.27 us period the setup margin is several microseconds, so the uncertain
 
 Fix: the SDC sets no clock uncertainty. The 5 % derate stays on every delay, and the flow
 repairs hold to a margin of 0.1 ns at both corners.
+
+## Trim engine: the first step wait was shorter than the slowest envelope
+
+The engine first waited 2^18 cycles before its first decision and 2^16 cycles (0.61 s) for each
+later step. On the model's parameter sets, five closed-loop envelope time constants at code 31
+take 0.651 s (tt), 0.757 s (ss_cold) and 0.695 s (ff_hot) with Cp 3 pF, so a step could be
+decided before the amplitude had settled (`vvp` of tb/tine_trim_tb.sv on each set of
+tests/cases/model with +tine_start=3e-3, 2026-12-24). The start-up from 3 mV to within 1 % of the
+balance takes at most 0.60 s (ff_hot, Cp 3 pF), so 2^18 cycles (2.43 s) was longer than needed.
+
+Fix: both waits are 2^17 cycles (1.215 s). The step wait then takes its first sample 1.214 s
+after the code changes, 1.6 times the slowest 0.757 s, and the start wait is twice the slowest
+start-up.
+
+## Model bench hung at time zero
+
+The first run of tb/tine_trim_tb.sv printed nothing in ten minutes. The bench set power_good to 0
+in an initial block, and the model's envelope loop, which reached power_good while it was still
+X, took neither branch and looped again in zero time.
+
+Fix: the bench declares power_good with the value 0, so the model sees 0 from the start.
