@@ -25,8 +25,9 @@ for view in rtl cells; do
     fi
     iverilog -g2012 -o "$work/reset_$view.vvp" "${sources[@]}" "$root/tb/tine_trim_reset_tb.sv"
     echo "reset: simulating the $view view"
-    vvp -n "$work/reset_$view.vvp" | tee "$work/reset_$view.log"
-    count=$(sed -n 's/^reset test: \([0-9][0-9]*\) unknown output bits$/\1/p' "$work/reset_$view.log")
+    log=$work/reset_$view.log
+    vvp -n "$work/reset_$view.vvp" | tee "$log"
+    count=$(sed -n 's/^reset test: \([0-9][0-9]*\) unknown output bits$/\1/p' "$log")
     if [ -z "$count" ]; then
         echo "reset: the $view view printed no count of unknown output bits" >&2
         exit 1

@@ -51,8 +51,8 @@ module tine_trim_reset_tb;
         // Count unknowns before reset. None would mean that the test cannot see them.
         #100;
         before_reset = unknown_bits();
-        $display("reset test: %0d of %0d output bits unknown before reset", $countones(before_reset),
-            OUTPUT_BITS);
+        $display("reset test: %0d of %0d output bits unknown before reset",
+            $countones(before_reset), OUTPUT_BITS);
 
         // Assert reset with the clock held low
         rst_n = 1'b0;

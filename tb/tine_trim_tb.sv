@@ -113,7 +113,8 @@ module tine_trim_tb;
         low_ok = expected;
         high_ok = expected;
         for (int code = 0; code < CODES; code++) begin
-            if (balance[code] > trip - band && (code == CODES - 1 || balance[code + 1] < trip + band)) begin
+            if (balance[code] > trip - band
+                    && (code == CODES - 1 || balance[code + 1] < trip + band)) begin
                 if (code < low_ok)
                     low_ok = code;
                 if (code > high_ok)
@@ -171,15 +172,16 @@ module tine_trim_tb;
         settle = (outside_at - enabled_at) * 1e-9;
         start_wait = engine.START_CYCLES / slowest_frequency;
         step_wait = (engine.STEP_CYCLES - 2 * engine.SAMPLE_GAP - 2) / slowest_frequency;
-        $display("%s: PD_EN at %.3f ms, start-up to 1 %% at code %0d %.3f s later, start wait %.3f s (%.0f Hz)",
-            name, (enabled_at - powered_at) * 1e-6, RESET_CODE, settle, start_wait, slowest_frequency);
+        $display("%s: PD_EN at %.3f ms, start-up to 1 %% at code %0d %.3f s later", name,
+            (enabled_at - powered_at) * 1e-6, RESET_CODE, settle);
+        $display("%s: start wait %.3f s at %.0f Hz", name, start_wait, slowest_frequency);
         $display("%s: slowest envelope %.1f ms at code %0d, first sample %.3f s after each step",
             name, slowest_tau * 1e3, slowest_code, step_wait);
         if (settle + wake > start_wait)
             fail(name, $sformatf("start-up %.3f s and wake %.3f ms exceed the start wait",
                 settle, wake * 1e3));
         if (5 * slowest_tau + wake > step_wait)
-            fail(name, $sformatf("five envelope time constants %.3f s and wake exceed the step wait",
+            fail(name, $sformatf("five envelope time constants %.3f s and wake exceed the step",
                 5 * slowest_tau));
 
         // Search result
