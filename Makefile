@@ -13,7 +13,7 @@ CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 test: layout pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests flow
 
 signoff: layout
 	@for config in $(CONFIGS); do \
