@@ -79,8 +79,8 @@ alter r.xres.rm = 1e15
 alter rhold = 1
 alter vhold dc = 0
 let k = 0
-while k < 8
-  let value = 0.1u * 1.6 ^ k
+while k < 10
+  let value = 0.04u * 1.6 ^ k
   alter icore dc = $&value
   op
   let xg_dc = v(xg)
@@ -89,11 +89,11 @@ while k < 8
 end
 alter icore dc = 0
 
-* Core's Rn and X at fs with the output mirror on, its filter node held at eight levels about
+* Core's Rn and X at fs with the output mirror on, its filter node held at nine levels about
 * its quiet one; the current follows from the gate level above
 let k = 0
-while k < 8
-  let value = vng0 - 0.11 + k * 0.02
+while k < 9
+  let value = vng0 - 0.13 + k * 0.02
   alter vhold dc = $&value
   op
   let xg_dc = v(xg)

@@ -15,6 +15,7 @@ let k = 0
 let value = 0
 let code_value = 0
 let vng = 0
+let vng_top = 0
 let vd2 = 0
 let level = 0
 let f_filter = 0
@@ -48,6 +49,9 @@ while k < 5
   op
   let vng = v(xdut.vng)
   let vd2 = v(xdut.vd2)
+  if k = 0
+    let vng_top = vng
+  end
   echo "quiet_$&k = $&code_value $&vng $&vd2"
   let k = k + 1
 end
@@ -91,7 +95,8 @@ while k < 3
   let k = k + 1
 end
 
-* Output mirror's current against the filter node, gate quiet, drain held
+* Output mirror's current against the filter node, gate quiet, drain held, from the mirror off
+* and then in 11 steps of 20 mV up to 20 mV above the quiet level of code 0
 alterparam amp1 = 0
 alterparam amp2 = 0
 alterparam amp3 = 0
@@ -100,7 +105,7 @@ reset
 alter rhold = 1
 let k = 0
 while k < 12
-  let level = 0.2 + k * 0.02
+  let level = vng_top + 0.02 - (11 - k) * 0.02
   if k = 0
     let level = 0
   end

@@ -178,8 +178,8 @@ def main():
     xd0 = numbers(whole, "start_xd_v", 1)[0]
     idd0 = numbers(whole, "start_idd_a", 1)[0]
     vd2_whole = numbers(whole, "start_vd2_v", 1)[0]
-    gate = np.array([numbers(whole, f"gate_{k}", 2) for k in range(8)])
-    mirror_on = np.array([numbers(whole, f"core_{k}", 3) for k in range(8)])
+    gate = np.array([numbers(whole, f"gate_{k}", 2) for k in range(10)])
+    mirror_on = np.array([numbers(whole, f"core_{k}", 3) for k in range(9)])
     if np.any(np.diff(gate[:, 1]) <= 0):
         raise FitError("the core's gate level does not rise with its current")
     inside = (mirror_on[:, 0] >= gate[0, 1]) & (mirror_on[:, 0] <= gate[-1, 1])
@@ -188,8 +188,11 @@ def main():
     mirror_on = mirror_on[inside]
     currents = np.exp(np.interp(mirror_on[:, 0], gate[:, 1], np.log(gate[:, 0])))
     core = np.column_stack([currents, mirror_on])
-    # Keep one point past the peak of Rn: further out the drain leaves saturation (ss_cold, Cp 1 pF)
-    core = core[:int(np.argmax(core[:, 2])) + 2]
+    # Keep the points up to the peak of Rn, and one past it unless Rn falls there by more than a
+    # fifth: further out the drain leaves saturation (ss_cold, Cp 1 and 2 pF)
+    peak = int(np.argmax(core[:, 2]))
+    keep = peak + 2 if peak + 1 < len(core) and core[peak + 1, 2] > 0.8 * core[peak, 2] else peak + 1
+    core = core[:keep]
 
     print("model: regulator in place", flush=True)
     _, front = run("bench/modelreg.sp", folder, parameters={"xgdc": xg0, "xddc": xd0}, temperature=args.temp)
@@ -199,6 +202,9 @@ def main():
         raise FitError(f"VD2 at the quiet reset code is {vd2_front:.6f} V in the regulator's deck and "
                        f"{vd2_whole:.6f} V in the whole macro's: the two decks do not draw the same devices")
     mirror = np.array([numbers(front, f"mirror_{k}", 2) for k in range(12)])
+    quiet_top = max(vng for _, vng, _ in quiet)
+    if mirror[-1, 0] < quiet_top:
+        raise FitError(f"the output mirror's map ends at {mirror[-1, 0]:.3f} V, below the quiet filter level")
     offset = mirror[0, 1]
     levels, currents = mirror[:, 0], mirror[:, 1] - offset
     usable = currents > 1e-12
