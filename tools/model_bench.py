@@ -60,23 +60,24 @@ def need(values, name, where):
     return values[name]
 
 
-def transistor_balance(folder, code, start_v):
-    """Gate amplitude by envelope balance on transistors at a code, started at start_v."""
-    parameters = {"code": code}
-    if start_v is not None:
-        parameters["astart"] = f"{start_v:.6g}"
-    run_folder, _ = run("bench/osc.sp", folder, parameters=parameters, name=f"osc_code{code}")
-    done = subprocess.run([sys.executable, str(ROOT / "tools/osc_post.py")], capture_output=True, text=True,
+def transistor_balance(folder, code, start_v, slope=None):
+    """Gate amplitude and clock duty by envelope balance on transistors at a code, started at
+    start_v (the model's amplitude there) and steered by the model's slope."""
+    parameters = {"code": code, "astart": f"{start_v:.6g}"}
+    if slope is not None:
+        parameters["slope"] = f"{slope:.4g}"
+    run_folder, _ = run("bench/balance.sp", folder, parameters=parameters, name=f"balance_code{code}")
+    done = subprocess.run([sys.executable, str(ROOT / "tools/balance_post.py")], capture_output=True, text=True,
                           env=dict(os.environ, SIGNOFF_DIR=str(run_folder)), cwd=ROOT)
     (run_folder / "post.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise BenchError(f"osc_post at code {code}: {done.stderr.strip()}")
+        raise BenchError(f"balance_post at code {code}: {done.stderr.strip()}")
     values = {}
     for line in done.stdout.splitlines():
         match = VALUE.match(line.strip())
         if match:
             values[match.group(1)] = float(match.group(2))
-    return need(values, "amp_mv", "osc_post"), values
+    return need(values, "amp_mv", "balance_post"), values
 
 
 def parameters(folder, temp=None, detector=True):
@@ -93,9 +94,10 @@ def parameters(folder, temp=None, detector=True):
 def modelcmp(folder):
     """Model against transistors at the reset code."""
     params = parameters(folder, detector=False)
-    predicted = need(model(folder, params, "balance", code=RESET_CODE), "amp_mv", "the model")
+    values = model(folder, params, "balance", code=RESET_CODE)
+    predicted = need(values, "amp_mv", "the model")
     print(f"model_mv = {predicted:.4f}")
-    measured, _ = transistor_balance(folder, RESET_CODE, predicted * 1e-3)
+    measured, _ = transistor_balance(folder, RESET_CODE, predicted * 1e-3, need(values, "slope_per_s", "the model"))
     print(f"transistor_mv = {measured:.4f}")
     print(f"err_pct = {abs(predicted / measured - 1) * 100:.4f}")
 
@@ -135,10 +137,10 @@ def trim(folder):
     print(f"model: the untrimmed amplitude is the model's at the reset code")
     print(f"amp_untrimmed_mv = {untrimmed:.4f}")
     print(f"amp_model_mv = {predicted:.4f}")
-    measured, post = transistor_balance(folder, code, None)
+    slope = need(model(folder, params, "balance", code=code), "slope_per_s", "the model")
+    measured, post = transistor_balance(folder, code, predicted * 1e-3, slope)
     print(f"amp_mv = {measured:.4f}")
-    if "duty_pct" in post:
-        print(f"duty_pct = {post['duty_pct']:.4f}")
+    print(f"duty_pct = {need(post, 'duty_pct', 'balance_post'):.4f}")
 
 
 def ampt(folder):
@@ -149,9 +151,10 @@ def ampt(folder):
     code, _, _ = search(search_folder, parameters(search_folder, temp=27))
     print(f"code = {code}")
     params = parameters(folder, detector=False)
-    predicted = need(model(folder, params, "balance", code=code), "amp_mv", "the model")
+    values = model(folder, params, "balance", code=code)
+    predicted = need(values, "amp_mv", "the model")
     print(f"amp_model_mv = {predicted:.4f}")
-    measured, _ = transistor_balance(folder, code, predicted * 1e-3)
+    measured, _ = transistor_balance(folder, code, predicted * 1e-3, need(values, "slope_per_s", "the model"))
     print(f"amp_mv = {measured:.4f}")
 
 
