@@ -191,7 +191,7 @@ The trim engine has these ports. It is clocked by the macro's own CLK.
 |---|---|---|
 | clk | in | the macro's CLK |
 | rst_n | in | asynchronous reset, active low; sets PD_EN to 0 and the code to 16 without a clock |
-| start | in | begins a search |
+| start | in | its rising edge, through two flops, begins a search; tie it high at power-up or pulse it for at least two CLK periods; a start during a search is ignored |
 | amp_hi | in | the macro's AMP_HI |
 | pd_en | out | drives PD_EN |
 | trim[4:0] | out | drives TRIM4 to TRIM0 |
@@ -209,18 +209,24 @@ startup_model row, which is not measured yet.
 
 ### Search
 
-When start is taken, the engine sets PD_EN and waits START_CYCLES cycles of CLK before its first
-decision, so that AMP_HI becomes valid (within 1 ms, det_wake) on a settled amplitude. It then
-decides TRIM4 to TRIM0 in turn, from the MSB. For each bit it sets the bit, waits STEP_CYCLES
+When start is taken, the engine sets PD_EN and TRIM4 and waits START_CYCLES cycles of CLK before
+its first decision, so that AMP_HI becomes valid (within 1 ms, det_wake) on a settled amplitude.
+It then decides TRIM4 to TRIM0 in turn, from the MSB. For each later bit it sets the bit, waits STEP_CYCLES
 cycles of CLK for the regulator to settle at the new code, and decides on the majority of three
 samples of AMP_HI taken through a two-flop synchroniser. The bit is kept while AMP_HI is 1 (the
 amplitude still exceeds VREF at the higher code) and cleared while AMP_HI is 0.
 
 | Phase | CLK cycles | Time at 9.27 us a cycle | PD_EN |
 |---|---|---|---|
-| wait after start | START_CYCLES | START_CYCLES × 9.27 us | 1 |
-| each of the five bits | STEP_CYCLES | STEP_CYCLES × 9.27 us | 1 |
-| whole search | START_CYCLES + 5 × STEP_CYCLES | (START_CYCLES + 5 × STEP_CYCLES) × 9.27 us | 1 |
+| wait after start, with TRIM4 set (START_CYCLES) | 131 072 | 1.215 s | 1 |
+| each of the next four bits (STEP_CYCLES) | 131 072 | 1.215 s | 1 |
+| whole search, start to done | 655 360 | 6.075 s | 1, then 0 |
+
+The three samples of each decision lie 64 cycles apart at the end of its wait. The waits come
+from the model's parameter sets at every corner and Cp (tests/cases/model): the slowest start-up
+from 3 mV to within 1 % of the balance is 0.60 s (ff_hot, Cp 3 pF), and five of the slowest
+closed-loop envelope time constants plus the detector's wake time make 0.76 s (code 31, ss_cold,
+Cp 3 pF), so the waits hold margins of about 2 and 1.6.
 
 The search ends on the largest code at which the amplitude exceeds VREF, so the trimmed
 amplitude lies at most one code step above 80 mV plus the detector's trip error. The engine
