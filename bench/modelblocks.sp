@@ -107,7 +107,7 @@ end
 alter rhold = 1e15
 
 * Detector and comparator, unless the bench asks for the envelope alone: the enable rises at 20 us on a gate at 72 mV, the drain held, and
-* from 0.9 ms the amplitude rises by 20 V/s until AMP_HI trips
+* from 1.1 ms the amplitude rises by 20 V/s until AMP_HI trips
 if detector_wanted = 0
   echo "modelblocks: the detector and the comparator are not simulated"
   quit 0
@@ -117,7 +117,7 @@ alterparam xgdc = $&xg0
 alterparam amp1 = 72m
 alterparam stair = 10m
 alterparam slope = 20
-alterparam tramp = 0.9m
+alterparam tramp = 1.1m
 alterparam ten = 20u
 reset
 alter r.xres.rm = 1e15
@@ -126,27 +126,27 @@ alter vxdhold dc = $&xd0
 alter rdrive = 10k
 alter rpden = 1e15
 alter ren = 1k
-tran 0.25u 1.6m 0 0.25u
+tran 0.25u 2m 0 0.25u
 let vhalf = vdd_value / 2
-meas tran clk_high avg v(clk) from=0.5m to=0.9m
-meas tran gate_top max v(xg) from=0.5m to=0.9m
-meas tran gate_bottom min v(xg) from=0.5m to=0.9m
+meas tran clk_high avg v(clk) from=0.7m to=1.1m
+meas tran gate_top max v(xg) from=0.7m to=1.1m
+meas tran gate_bottom min v(xg) from=0.7m to=1.1m
 let duty = clk_high / vdd_value
 let gate_amp = (gate_top - gate_bottom) / 2
 echo "clk_duty = $&duty $&gate_amp"
 let wrong = -1
-meas tran wrong when v(amp_hi)=$&vhalf fall=last from=20u to=0.9m
+meas tran wrong when v(amp_hi)=$&vhalf fall=last from=20u to=1.1m
 let wake = 0
 if wrong > 0
   let wake = wrong - 20u
 end
 echo "det_wake_s = $&wake"
-if wrong > 0.85m
+if wrong > 1.05m
   echo "modelblocks: AMP_HI was still wrong at $&wrong s, too close to the ramp"
   quit 1
 end
 let rise = -1
-meas tran rise when v(amp_hi)=$&vhalf rise=1 td=0.9m
+meas tran rise when v(amp_hi)=$&vhalf rise=1 td=1.1m
 if rise < 0
   echo "modelblocks: AMP_HI did not rise on the ramp"
   quit 1

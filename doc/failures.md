@@ -584,3 +584,52 @@ in an initial block, and the model's envelope loop, which reached power_good whi
 X, took neither branch and looped again in zero time.
 
 Fix: the bench declares power_good with the value 0, so the model sees 0 from the start.
+
+## Model: one sensor gain did not fit the regulator
+
+The regulator law with one κ, fitted jointly to the start currents of five codes and to the filter
+node on stairs of 55, 80 and 105 mV at the reset code, missed the 80 mV stair by 18 % (tt, the
+model parameter bench run by `signoff sim` with a scratch command bench on 2026-12-24). With m
+and g taken from the start currents alone, the κ that each stair needs lies between 17.0 and
+18.5 /V.
+
+Fix: tools/model_params.py fits Imax, m and g to the start currents (within 0.3 %) and takes κ at
+each stair, and the model interpolates κ in the amplitude.
+
+## Model: the ranges of its block simulations were the typical corner's
+
+At ss_cold the quiet filter node (0.43 V) lay above the output mirror's map, which ended at
+0.42 V, so every start current read the same and the law's fit ran to its bound of m; and the
+core's table of Rn ran past the drain's saturation (0.71 MOhm at 2.7 uA after 2.5 MOhm at
+1.7 uA), so the Pierce fit had no positive intercept (`make model-params` at commit 598617c).
+
+Fix: the mirror's map runs from 0.2 V below to 20 mV above the quiet level of code 0, the core's
+levels and its current calibration are placed about each corner's own quiet filter level, and the
+Pierce fit stops one point past the peak of Rn unless Rn falls there by more than a fifth.
+
+## Detector's wake overlapped the model bench's trip ramp
+
+Two of ten seeds at tt stopped the trim bench: AMP_HI was still wrong at 0.854 ms after PD_EN rose
+on a 72 mV gate, and in another seed it was still high when the ramp began at 0.9 ms, so it never
+rose on the ramp (`signoff sim signoff/tine.toml trim ... --samples 10`, 2026-12-24).
+
+Fix: the ramp begins at 1.1 ms, within the 1 ms wake that det_wake holds, and the bench stops
+when AMP_HI is still wrong after 1.05 ms.
+
+## Short balance deck at flat points
+
+The short balance deck (bench/balance.sp) gave no balance at three of the nine amp_trim points
+(the same run): at ss_cold with Cp 1 pF at code 21 the windows decayed at -0.002, -0.88 and
+-0.90 /s from 80.4 to 78.1 mV, at ss_cold with Cp 3 pF at code 5 they grew at 0.56 to 0.69 /s from
+76.9 to 74.4 mV, and at ff_hot with Cp 3 pF at code 17 they decayed at -0.50 and -0.99 /s at 74.0
+and 75.2 mV. Near these balances the rate barely changes with the amplitude, and the moves went
+the wrong way twice. Not mended; the points stand in signoff/pending.
+
+## The regulator settles for milliseconds after a change of amplitude
+
+On stairs of the gate amplitude at the reset code the filter node settles with about 0.8 ms at
+105 mV and is still 0.2 mV off after 2.5 ms (bench/modelreg.sp, tt; stairs of 8 ms for the
+reference). The osc bench waits 2 ms before its first window and 0.8 ms after each move, so its
+later windows see a regulator that is still settling, which fits its non-monotonic rates at Cp
+1 pF (osc_cp in signoff/pending). The short balance deck holds VA and bypasses the filter while
+it settles. The osc bench itself was not changed.

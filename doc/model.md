@@ -55,7 +55,7 @@ in well under a minute of CPU:
 
 | Deck | Circuit | Measures | Parameters |
 |---|---|---|---|
-| bench/modelblocks.sp | the whole macro (bench/trim_circuit.spice) | quiet operating point; Rn and X from .ac against a bench current into the drain at eight currents, the output mirror held off; supply current with PD_EN high; a gate sine at 72 mV through 10 kOhm with PD_EN rising, then a ramp of 20 V/s | C1, C2, C3 and n (Pierce fit), static and detector currents, the comparator's offset, the detector's wake time and trip amplitude |
+| bench/modelblocks.sp | the whole macro (bench/trim_circuit.spice) | quiet operating point; Rn and X from .ac against a bench current into the drain at eight currents, the output mirror held off; supply current with PD_EN high; a gate sine at 72 mV through 10 kOhm with PD_EN rising, then from 1.1 ms a ramp of 20 V/s | C1, C2, C3 and n (Pierce fit), static and detector currents, the comparator's offset, the detector's wake time and trip amplitude |
 | bench/modelreg.sp | bias, core, regulator and DAC in the macro's order (bench/front_circuit.spice) | the filter node at five codes with the gate quiet; the filter's pole; the filter node on stairs of 55, 80 and 105 mV at the reset code, extrapolated from three windows; the output mirror's current against the filter node | Imax, m and g (fit to the five start currents), κ at each stair, τ_reg |
 
 The second deck instantiates the first four blocks of tine_osc in the same order, so a mismatch
