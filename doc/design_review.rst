@@ -28,7 +28,9 @@ whether that test exists in the repository today. Where it does not, the row sta
        assumed, so this range spans the same amplitudes. M/R is to be held within 20 % at every
        corner, and one step must stay below 2.5 mV.
      - rows amp_trim and amp_trim_mc, and a recorded trim search at Cp 1 and 3 pF
-     - no
+     - yes: the trim bench; the model's amplitude at every code at Cp 1, 2 and 3 pF and every
+       corner is ``make model-record`` (doc/amp_codes.png); amp_trim has three points without a
+       balance, listed in ``signoff/pending``
    * - R2
      - Start-up gm leaves the window in which Rn is at least 1.65 MOhm (18.6 to 49.1 uS over the
        corners and Cp), and code 31 with a low gm gives 1.19 MOhm.
@@ -75,14 +77,14 @@ whether that test exists in the repository today. Where it does not, the row sta
      - The filter's pseudo-resistor is replica-biased from the bias current, which holds its spread
        to 10 times and tau_f to 0.2 to 2 ms.
      - agc block bench printing tau_f; row agc_loop
-     - no (the bench does not print tau_f yet)
+     - yes: own row tau_f (agc bench) and agc_loop (model)
    * - R7
      - A binary search on a flag ends on one side of VREF, so quantization adds 0 to 1 step, not
        half a step each way. The budget summed to 11.5 of 12 mV.
      - moderate
      - Budget of one step 2.5 mV, detector 4 mV, model 3 mV and mode change 1 mV, 10.5 of 12 mV.
      - rows amp_trim and amp_trim_mc; a recorded detector trip run over 10 seeds
-     - no
+     - yes: the trim bench; own row det_trip_error_mc over ten seeds at every corner
    * - R8
      - Each whole-macro run settles for 5 tau_f first, and the trim rows need about six runs a
        point, so CI needed 176 minutes on 2 cores.
@@ -100,7 +102,7 @@ whether that test exists in the repository today. Where it does not, the row sta
      - Every code oscillates at every corner and Cp. The asynchronous reset clears PD_EN and the
        code without a clock.
      - row trim_reset; the recorded run at codes 0 and 31
-     - no
+     - yes: trim_reset; own rows rneg_codes, rneg_code31_cp1 and rneg_code0_cp3
    * - R10
      - The block budgets summed to 0.661 uA, and the core needs 0.375 uA at 80 mV, not 0.35 uA.
      - minor
@@ -122,7 +124,8 @@ whether that test exists in the repository today. Where it does not, the row sta
      - serious
      - The trim engine must wait out the worst-case start-up before its first decision.
      - a logic test that starts from a few millivolts
-     - no
+     - yes: trim_bench starts every model search from 3 mV with start tied high, and the trim
+       bench searches from the noise floor after the supply step
    * - S3
      - A DC restore of the detector's coupled node to VSS needs pMOS gates several hundred mV
        below VSS. A one-sided device shifts the node by 43 mV.
@@ -195,8 +198,9 @@ results table, with the run that made them; a row that still misses stands in
        floor.
      - serious
      - The comparator alone is judged at 55 mV (D4's rows).
-     - own row clksq_duty_mc; the trim bench's duty at its chosen code comes with the trim bench
-     - D4's row only; the trim bench is pending
+     - own row clksq_duty_mc; own row trim_duty_mc, the trim bench's duty at its chosen code over
+       the seeds of amp_trim_mc
+     - yes
    * - D6
      - The detector's offset was about 5.5 mV sigma against +-4 mV.
      - serious

@@ -13,8 +13,10 @@ sequence for the tester.
 The circuits are hand-written SPICE on nfet_01v8, pfet_01v8 and cap_mim_m3_1 only, simulated with
 ngspice 45. The Pierce core, the regulator and the trim DAC are drawn in Magic from the kit's
 device generators, and every macro row runs on their extracted netlists. The bias block, the clock
-comparator and the detector are schematics. The real-number model and the trim engine are not
-built yet (see `signoff/pending`).
+comparator and the detector are schematics. A real-number SystemVerilog model of the macro
+(model/tine_osc.sv, doc/model.md) takes its parameters from block simulations at the same corner
+and sample, and the production trim engine (rtl/tine_trim.sv) searches the trim code on it. The
+trim rows then take the amplitude at the code it picks on transistors.
 
 ## Block diagram
 
@@ -157,14 +159,20 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in `s
 | `make osc` | the whole macro at tt: gate amplitude by envelope balance (osc), supply current (idd), duty cycle (duty), pulling and pushing (push) |
 | `make blocks` | each block's own bench at tt |
 | `make layout` | the GDS of each drawn cell from layout/*.tcl, in build/gds/ |
-| `make plots` | a PNG of each drawn cell in doc/ |
+| `make plots` | a PNG of each drawn cell, and the datasheet's plots from the runs that RNEG_RUN, SIGNOFF_RUN and MODEL_RUN name |
+| `make rneg-cp` | rneg against Cp from 1 to 3 pF at every corner, for the datasheet's plot |
+| `make model-params` | the model's parameters at every corner and Cp into tests/cases/model (generated; the logic testbench reads them) |
+| `make model-record` | the model's amplitude at every code and its start-up envelope, from those parameter sets, in build/model/ |
+| `make logic` | the trim engine's testbench around the model and its reset test, in Icarus |
+| `make flow` | the trim engine through the kit's OpenROAD flow on sky130hd, slow and fast corners |
 | `make start-law` | the osc bench at every corner and Cp and at the end codes, fitted into bench/start.spice by tools/fit_start.py |
 | `make trim-step` | the amplitude at two neighbouring codes near 80 mV (12 and 13 by default) at tt, Cp 2 pF |
 | `make crossings` | each block's shortest bench once at the crossings of the specification's ranges (crossings/crossings.toml), outside CI |
 
 The test command is `make test`. `bash .ci/run` installs what is missing (make, ngspice, Magic,
-netgen, KLayout and the Python packages of `requirements.txt`), checks the kit under PDK_ROOT,
-runs `make test` and prints `signoff/pending`. `JOBS="-j 4"` passes a job count to the
+netgen, KLayout, Icarus Verilog and the Python packages of `requirements.txt`), checks Yosys,
+OpenROAD, the flow under FLOW_HOME and the kit under PDK_ROOT, runs `make test` and prints
+`signoff/pending`. `JOBS="-j 4"` passes a job count to the
 simulation targets.
 
 ## Layout of the repository
@@ -175,7 +183,11 @@ simulation targets.
 | bench/ | ngspice testbenches; harness.spice feeds the macro through real source impedances; start.spice is the fitted start law |
 | layout/ | one Magic script a drawn cell |
 | crossings/ | the configuration of the crossing runs |
-| tools/ | waveform measurements, the start-law fit, the trim DAC generator and the layout plot |
+| model/ | the real-number model and its Icarus benches (balance, trim step, start-up, the search from power-up) |
+| rtl/ | the trim engine |
+| tb/ | the trim engine's testbench around the model and its reset test |
+| flow/ | the trim engine's OpenROAD flow script, configuration, constraints and report reader |
+| tools/ | waveform measurements, the start-law fit, the model's parameters and benches, the trim DAC generator and the plots |
 | tests/ | pytest tests of the measurements; synthetic cases in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | the configurations, the copy of the locked limits and the open items |
 | doc/ | the design review, the design failures, block notes and layout plots |

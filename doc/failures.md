@@ -633,3 +633,108 @@ reference). The osc bench waits 2 ms before its first window and 0.8 ms after ea
 later windows see a regulator that is still settling, which fits its non-monotonic rates at Cp
 1 pF (osc_cp in signoff/pending). The short balance deck holds VA and bypasses the filter while
 it settles. The osc bench itself was not changed.
+
+## Balance bench: the filter bypass alone left the macro creeping
+
+The first balance deck (bench/balance.sp) tied VNG to VD2 through 3 MOhm for 0.4 ms and then
+released it. At tt with Cp 2 pF the gate amplitude still crept by 10 /s at 0.5 ms and by 4 /s at
+0.9 ms with the motional current held, VA rose by 1.4 mV after the release, and a window started
+there read a growth that was still moving. The regulator's bias loop is a positive feedback loop
+whose gain approaches one near the set point, with VA's 6 pF as its pole, and the gate amplitude at
+a given motional current rises as the core's current falls. Together they settle with about
+0.55 ms, or 150 us with the filter bypassed (scratch copies of the deck through
+`signoff sim signoff/tine.toml BENCH --corner tt --samples 0 -j 2`, 2026-12-24).
+
+Fix: during each move VA is held through 1 MOhm at its level before the move plus 0.17 V per unit
+of the move in ln of the gate amplitude. After a move of 4 % the creep fell below 1 /s within
+0.4 ms, against 9 /s without the hold (same scratch runs).
+
+## Balance bench: a bypass of the clock reference loaded the gate
+
+A 10 MOhm resistor from XG to the clock reference, meant to settle REF with the rest, changed
+the gate amplitude by 1.6 % at its release (tt, Cp 2 pF, scratch copy of the deck,
+2026-12-24). The gate's admittance has a real part comparable to its capacitive one at the balance,
+so a loss of 0.1 uS moves the amplitude. The bypass was dropped, and REF settles by itself with
+about 170 us.
+
+## Balance bench: a search for VA's level did not converge
+
+VA held through 1 MOhm at a trial level, with the level moved each four cycles on the secant of
+the hold's mean error, gave errors under 1 mV at every level from 1.076 to 1.092 V, and the gate
+amplitude drifted through the search (tt, Cp 2 pF, scratch deck, 2026-12-24). Near the set point
+the bias loop leaves VA with almost no restoring conductance, so the search is ill-conditioned.
+The predicted level of the previous entry replaced it.
+
+## Balance bench: copies of Rb biased the windows
+
+At Cp 1 pF the drain's valley reaches the edge of MN1's saturation and the gate's DC level then
+moves through Rb for milliseconds. Sixteen copies of Rb in parallel while the filter was bypassed
+left the Cp 1 pF result near 83 mV with windows that still drifted, and at Cp 2 pF they moved the
+first window's growth to -0.56 /s at 78.1 mV, where runs without them read about +0.2 /s (tt,
+scratch copy of the deck, astart 95.28 and 78.3 mV, 2026-12-24). They were dropped.
+
+## Balance bench: large moves biased the next window
+
+Started 8 % above the balance (tt, Cp 2 pF, astart 84.56 mV), the deck moved the gate down by
+10.4 % after the first window, and the next window read 0.00 /s at 76.6 mV where its neighbours
+put about +0.8 /s. The result was 76.60 mV against 78.3 mV
+(`signoff sim signoff/tine.toml balance --corner tt --samples 0 -j 2 --at code=16 --at cp=2e-12 --at astart=84.56e-3`,
+2026-12-24).
+
+Fix: a move after a window is held to 6 %, and the bypass stays on for 0.2 ms plus 1.5 ms per
+unit of the move. The same start now gives 77.29 mV, still 1.3 % low: a window after a move
+down of 6 % reads about 0.7 /s low, while moves up show no such bias.
+
+## Balance bench: the deck's quick growth disagreed with the post
+
+The deck first took each window's growth from the peak-to-peak motional voltage of its first and
+last cycles. At about 150 points a cycle that reading errs by 2e-4, or 0.5 /s over a window, so
+the deck stopped after two windows that it took for a bracket while the post's fit found both
+growing (tt, Cp 3 pF, astart 63.73 mV: 0.34 and 0.32 /s, no balance), and at ff_hot it stopped
+beside a bracket that the post did not see (2026-12-24).
+
+Fix: the deck fits a line to the logarithm of the motional fundamental over ten blocks of four
+cycles, which agreed with the post's cycle-by-cycle fit within 0.06 /s in the four windows
+checked (tt, Cp 2 pF).
+
+## Balance bench: no balance at Cp 1 pF
+
+At tt with Cp 1 pF and code 16, starts 3 % either side of the 92.5 mV in doc/agc.md gave
+windows that decay at 89 to 99 mV (-0.9 to -4.3 /s) and no bracket within three windows
+(`signoff sim signoff/tine.toml balance --corner tt --samples 0 -j 2 --at code=16 --at cp=1e-12 --at astart=95.28e-3,89.73e-3`,
+2026-12-24). Windows at the same amplitude differ by up to 3 /s between runs, because the gate
+amplitude still moves by tens per second at a fixed motional current: the drain's valley sits
+near MN1's saturation edge, and the gate's DC level follows through Rb for milliseconds. Earlier
+runs with three windows that reached lower put the balance near 83 to 84 mV, which agrees with
+the CI run of the osc bench that found decay at 85.9 to 94.2 mV. The point stays a listed miss
+in signoff/pending (balance_cp1).
+
+## Growth rate at reltol 1e-4 against 1e-5
+
+The balance deck, run at tt with Cp 2 pF and code 16 from astart 78.3 mV with only reltol
+changed, gave a first window at 78.8 mV growing at -0.10 /s at reltol 1e-4, +1.06 /s at 1e-5 and
++1.10 /s at 1e-6, and balances of 77.32, 81.19 and 81.26 mV (scratch copies of bench/balance.sp
+through `signoff sim --corner tt`, 2026-12-24). The growth at 1e-4 is low by about 1.2 /s
+there, which puts every balance at 1e-4 about 4 % low, the osc bench's included; the osc bench's
+comment that 1e-4 lies within 0.2 /s of 1e-5 does not hold at this point. Windows of different
+history at 1e-4 also scatter by about 0.4 /s at the same amplitude. Nothing was changed: the
+balance bench keeps 1e-4 to match the osc bench, and the find stands in signoff/pending
+(osc_reltol_error). A run at 1e-5 costs about 1.4 times as much.
+
+The runs of the balance bench above used a later revision of its steering (moves after a window
+held to 6 %, the deck's quick growth fitted over blocks of four cycles) than the one in
+bench/balance.sp, which the trim, ampt and modelcmp benches ran in the CI run. Both share the
+settling with the filter bypassed and VA held.
+
+## Planted model slip gave no figure
+
+The planted slip tests/faults/bias_iagc_gate.patch (the IAGC mirror's bottom gates wired to the
+nMOS diode's source node) was to fail agc_loop. It left the regulator without bias, so the model's
+block simulation found only 0 of the core's Rn points within its current calibration and the
+agcloop bench stopped with an error. The sign-off counts a row that gives no value as not caught
+(faults check of the CI run of commit ac362c7). A milder slip does not fail agc_loop, because its
+overshoot stays at 0 % until the regulator's pole passes about 30 ms (the model with tau_reg set
+by hand: 1.6 % at 10 ms, 10 % at 20 ms, 23 % at 50 ms), against 0.8 ms in the design, and the
+blocks whose schematics the macro simulates cannot move that pole alone.
+
+Fix: none yet. The slip and its [[fault]] were taken out, and the part stands in signoff/pending.
