@@ -101,9 +101,11 @@ The run column names the run that made the figure.
 | CI | `bash .ci/run` on a clean clone, which runs `signoff run` on every configuration in signoff/ at tt, ss_cold and ff_hot | 0c06a77 | 2026-12-24 |
 | CI-dac | the same command, for signoff/trim_dac.toml, which the run of 0c06a77 stopped before | fc86f7a | 2026-12-24 |
 | sweep | `make rneg-cp` (rneg at tt, ss_cold and ff_hot, Cp 1 to 3 pF in steps of 0.5 pF) | 5194009 | 2026-12-24 |
+| CI-trim | `bash .ci/run` on a clean clone, with the model, the trim engine and their benches | 3b5c027 | 2026-12-24 |
 
-The circuits, benches and configurations of commits 0c06a77, fc86f7a and 5194009 are the same.
-A row that says "not measured" has no bench yet, because it needs the model or the trim engine.
+The circuits and the transistor benches of commits 0c06a77, fc86f7a, 5194009 and 3b5c027 are the
+same; the last adds the model, the trim engine and their benches. Its run reproduced the older
+runs' figures within the differences that the README gives.
 
 ### Supply and start-up
 
@@ -117,7 +119,7 @@ A row that says "not measured" has no bench yet, because it needs the model or t
 | Regulator start from a supply ramp | reg_startup | output current over its operating-point value | 0.967 (ss_cold) | 0.979 | 0.979 (tt) | 0.9 to 1.1 | | macro without the detector | CI |
 | Core negative resistance alone | core_rneg | pierce_core alone at 1 uA, Cp 2 pF | 2.556 (ff_hot) | 2.638 | 2.673 (ss_cold) | at least 2.4 | MOhm | block, extracted | CI |
 | Regulator start-up current alone | agc_start_current | agc alone, quiet gate, code 16, IAGC 5 nA | 1.166 (ss_cold) | 1.230 | 1.288 (ff_hot) | 0.96 to 1.44 | uA | block, extracted | CI |
-| Start-up to 90 % of amplitude | startup_model | 70 °C, after the supply step | | | | at most 3 (stretch) | s | model | not measured |
+| Start-up to 90 % of amplitude | startup_model | 70 °C, code 16, Cp 2 pF, from the noise floor after the supply step | 1.240 (tt) | 1.240 | 1.294 (ss_cold) | at most 3 (stretch) | s | model | CI-trim |
 
 ### Amplitude
 
@@ -128,12 +130,13 @@ A row that says "not measured" has no bench yet, because it needs the model or t
 | Gate amplitude at code 0 | reach_low | Cp 3 pF, 27 °C at every process and supply corner | 84.99 (ss) | 87.73 | 96.67 (ff) | at least 84 | mV | macro | CI |
 | Gate amplitude at code 31 | reach_high | Cp 1 pF, 27 °C at every process and supply corner | 58.48 (ss) | 62.71 | 67.56 (ff) | at most 76 | mV | macro | CI |
 | Trim DAC ratio error | dac_keff | K_eff against the unit count, codes 0, 16 and 31 | | | 0.170 (ff_hot) | at most 0.5 | % | block, extracted | CI-dac |
-| Gate amplitude after trim | amp_trim | 27 °C, Cp 1 to 3 pF | | | | 68 to 92 | mV | model search, macro amplitude | not measured |
-| Gate amplitude after trim, mismatch | amp_trim_mc | 27 °C, ten seeds | | | | 68 to 92 | mV | model search, macro amplitude | not measured |
-| Untrimmed spread | amp_untrimmed, amp_untrimmed_mc | 27 °C, code 16, Cp 1 to 3 pF and ten seeds | | | | reported | mV | model | not measured |
-| Gate amplitude over temperature | amp_temp | 0 and 70 °C at the 27 °C code | | | | 55 to 110 | mV | macro | not measured |
-| Model against transistors | model_match | same code, each corner | | | | at most 10 | % | model and macro | not measured |
-| AGC loop overshoot | agc_loop | 4-LSB trim step at the regulated point | | | | at most 20 | % | model | not measured |
+| Gate amplitude after trim | amp_trim | 27 °C, Cp 1 to 3 pF, 7 of 9 points | 72.07 (tt, 2 pF) | 72.07 | 82.45 (ss_cold, 1 pF) | 68 to 92 | mV | model search, macro amplitude | CI-trim |
+| Gate amplitude after trim, mismatch | amp_trim_mc | 27 °C, Cp 2 pF, ten seeds | 71.29 (seed 4) | | 82.17 (seed 3) | 68 to 92 | mV | model search, macro amplitude | CI-trim |
+| Untrimmed spread | amp_untrimmed | 27 °C, code 16, Cp 1 to 3 pF | 63.98 (ss_cold, 3 pF) | 80.74 (2 pF) | 97.72 (ff_hot, 1 pF) | reported | mV | model | CI-trim |
+| Untrimmed spread, mismatch | amp_untrimmed_mc | 27 °C, code 16, Cp 2 pF, ten seeds | 74.87 (seed 10) | | 92.12 | reported | mV | model | CI-trim |
+| Gate amplitude over temperature | amp_temp | 0 and 70 °C at the code trimmed at 27 °C, Cp 2 pF | 71.99 (ff_hot, 0 °C) | 72.17 (0 °C), 76.29 (70 °C) | 78.94 (ss_cold, 70 °C) | 55 to 110 | mV | model search, macro amplitude | CI-trim |
+| Model against transistors | model_match | code 16, Cp 2 pF | 0.81 (ff_hot) | 3.79 | 3.79 (tt) | at most 10 | % | model and macro | CI-trim |
+| AGC loop overshoot | agc_loop | 4-LSB trim step at the regulated point, code 16 to 20 | 0 | 0 | 0 | at most 20 | % | model | CI-trim |
 | Lowest drain voltage | xd_valley | Cp 1 to 3 pF | 192.5 (ff_hot, 1 pF) | 318.1 (2 pF) | 403.6 (ss_cold, 3 pF) | at least 100 | mV | macro | CI |
 | Supply minus the drain's peak | xd_headroom | Cp 1 to 3 pF | 114.7 (ss_cold, 1 pF) | 608.5 (2 pF) | 951.7 (ff_hot, 3 pF) | at least 120 | mV | macro | CI |
 
@@ -153,6 +156,7 @@ ss_cold with Cp 1 pF, where the drain peaks at 1.51 V.
 | Rise and fall delay difference | clksq_skew | 55 and 110 mV on the gate | 13.4 (tt, 55 mV) | 29.9 | 43.4 (ss_cold, 110 mV) | at most 150 | ns | block | CI |
 | Kick-back on XG | clksq_kick | 55 and 110 mV on the gate | 0.226 (tt, 55 mV) | 0.446 | 0.457 (ff_hot, 110 mV) | at most 0.5 | mV | block | CI |
 | Comparator supply current | clksq_idd | 80 mV on the gate, CV²f of CLK included | | 0.084 | | at most 0.1 | uA | block | CI |
+| Duty cycle at the trimmed code, mismatch | trim_duty_mc | 27 °C, Cp 2 pF, the seeds of amp_trim_mc | 50.05 (seed 2) | | 52.66 (seed 1) | 40 to 60 | % | macro | CI-trim |
 | Clock reference settling after power-up | clkref_powerup | within 1 mV of its final value | 176 (ff_hot) | 287 | 408 (ss_cold) | at most 500 | us | block | CI |
 
 Pushing is taken from .ac, because a transient's trapezoidal steps lower the frequency by more
@@ -177,11 +181,13 @@ clamp and its replica.
 
 | Parameter | Row | Conditions | Limit | Run |
 |---|---|---|---|---|
-| Failed checks of the self-checking testbench | trim_bench | around the model, Icarus | at most 0 | not measured |
-| Unknown outputs after reset | trim_reset | Icarus | at most 0 | not measured |
-| Routing DRC and antenna violations | flow_violations | kit's OpenROAD flow, sky130hd | at most 0 | not measured |
-| Worst setup or hold slack, slow corner | flow_slack_slow | 5 % derate | at least 0 ns | not measured |
-| Worst setup or hold slack, fast corner | flow_slack_fast | 5 % derate | at least 0 ns | not measured |
+| Failed checks of the self-checking testbench | trim_bench | around the model, Icarus, nine parameter sets and flag sources | at most 0 | 0, CI-trim |
+| Unknown outputs after reset | trim_reset | Icarus, CLK stopped | at most 0 | 0, CI-trim |
+| Routing DRC and antenna violations | flow_violations | kit's OpenROAD flow, sky130hd | at most 0 | 0, CI-trim |
+| Worst setup or hold slack, slow corner | flow_slack_slow | 5 % derate | at least 0 ns | 0.649 ns, CI-trim |
+| Worst setup or hold slack, fast corner | flow_slack_fast | 5 % derate | at least 0 ns | 0.196 ns, CI-trim |
+
+The routed engine holds 39 flip-flops in 2143 um² of cells.
 
 ## Trim sequence
 
@@ -204,8 +210,10 @@ with no clock. Release rst_n once the supply is stable.
 
 The oscillator starts by itself at code 16, and its envelope grows with a time constant of the
 order of 100 ms. Wait until CLK runs at 107.87 kHz before you raise start, because the engine
-runs on CLK. The time from the supply step to 90 % of the steady amplitude is the model's
-startup_model row, which is not measured yet.
+runs on CLK. The time from the supply step to 90 % of the steady amplitude is 1.24 to 1.29 s at
+70 °C on the model (startup_model). You can also tie start high at power-up: the engine counts
+its first wait in CLK cycles, which begin once the gate reaches about 2 mV, and the wait covers
+the rest of the start-up.
 
 ### Search
 
@@ -271,8 +279,8 @@ Each plot is written by `make plots` from the run folder that its make variable 
 |---|---|---|---|
 | doc/rneg_cp.png | build/rneg-cp/spec/values.csv | `make rneg-cp`, then `make doc/rneg_cp.png` | sweep (commit 5194009, 2026-12-24) |
 | doc/duty.png | build/signoff/tine/spec/values.csv of the CI clone | `make doc/duty.png SIGNOFF_RUN=CLONE/build/signoff/tine` | CI (commit 0c06a77, 2026-12-24) |
-| doc/amp_codes.png | build/model/codes.csv (MODEL_RUN) | `make doc/amp_codes.png` | not made, the model is not built |
-| doc/startup.png | build/model/startup.csv (MODEL_RUN) | `make doc/startup.png` | not made, the model is not built |
+| doc/amp_codes.png | build/model/codes.csv (MODEL_RUN) | `make model-params`, `make model-record`, then `make doc/amp_codes.png` | model, parameter sets of commit 3b5c027 |
+| doc/startup.png | build/model/startup.csv (MODEL_RUN) | the same, then `make doc/startup.png` | model, parameter sets of commit 3b5c027 |
 
 ### Negative resistance against Cp
 
@@ -291,6 +299,12 @@ point lies within the stretch goal of 45 to 55 %.
 
 ### Model amplitude against code, and start-up
 
-The amplitude against code at Cp 1, 2 and 3 pF and the start-up envelope come from the
-real-number model, which is not built yet. `make plots` stops at build/model/codes.csv until the
-model's make target writes it.
+![model amplitude against code](amp_codes.png)
+
+![model start-up envelope](startup.png)
+
+The amplitude against code at Cp 1, 2 and 3 pF and the start-up envelope at Cp 2 pF come from the
+real-number model with the parameter sets of tests/cases/model, one for each corner at its own
+temperature. The model lies within 3.8 % of the transistors at code 16 and Cp 2 pF
+(model_match). At Cp 3 pF and low codes it reads up to 6 % high, so a Cp 3 pF part trims
+slightly below the model's crossing of the trip amplitude.
