@@ -107,10 +107,38 @@ run folders' time stamps.
 | agc_start_current | agc_iout | agc alone, extracted | 0.96 to 1.44 uA | 1.166 (ss_cold) to 1.288 uA (ff_hot), signoff/agc.toml | met | |
 | dac_keff | dac_keff | trim_dac alone, extracted | within 0.5 % | 0.170 % (ff_hot), signoff/trim_dac.toml, from the CI run of commit fc86f7a | met | |
 
-The rows amp_trim, amp_trim_mc, amp_temp, model_match, agc_loop, trim_bench, trim_reset and the
-flow rows wait for the model, the trim engine and its flow, and stand in `signoff/pending` with
-the missed rows; the stretch rows amp_untrimmed, amp_untrimmed_mc and startup_model are not
-measured yet. signoff/agc.toml and signoff/pierce_core.toml end in SIGNOFF PASS in the same run; it stopped
+The rows of the model, the trim engine and the trim search below come from `bash .ci/run` on a
+clean clone of commit 3b5c027 (2026-12-24; 31.9 minutes on 8 cores, 222 CPU-minutes, from
+`time`), which ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for agc, pierce_core and
+trim_dac. Its figures of the rows above lie within 0.5 % of the table's (osc_tt 78.02, osc_corners
+75.08 to 86.89 mV, idd 0.816 uA). "Model" rows run model/tine_osc.sv in Icarus with parameters
+from the bench's own block simulations of the same corner and sample (doc/model.md); "search"
+rows run the trim engine on the model and take the amplitude at its code on the macro, by the
+short balance deck bench/balance.sp. The CPU column is the bench's time in that run, from the run
+folders' time stamps, with eight runs sharing the cores.
+
+| Row | Bench | Netlist | Limit | Result (worst, where) | Status | Bench CPU |
+|---|---|---|---|---|---|---|
+| amp_trim | trim | search, macro | 68 to 92 mV | 73.38 (tt, Cp 3 pF) to 82.16 mV (ss_cold, Cp 1 pF); no balance at tt, Cp 1 pF | missed, pending | about 230 s a point, 19 points |
+| amp_trim_mc | trim | search, macro | 68 to 92 mV, 10 seeds | 70.27 to 82.45 mV | met | (shared) |
+| amp_untrimmed, amp_untrimmed_mc (stretch) | trim | model | reported | 63.98 (ss_cold, Cp 3 pF) to 97.72 mV (ff_hot, Cp 1 pF); 74.87 to 92.12 mV over seeds | reported | (shared) |
+| trim_duty_mc (own) | trim | macro | 40 to 60 % | 49.99 to 52.65 % | met | (shared) |
+| amp_temp | ampt | search at 27 C, macro at 0 and 70 C | 55 to 110 mV | 72.99 (tt, 0 C) to 78.35 mV (ss_cold, 70 C) | met | about 180 s a point |
+| model_match | modelcmp | model and macro | at most 10 % | 3.01 % (tt) | met | about 130 s a point |
+| agc_loop | agcloop | model | at most 20 % | 0 % | met | about 20 s a point |
+| startup_model (stretch) | startup | model | at most 3 s | 1.294 s (ss_cold, 70 C) | met | about 22 s a point |
+| trim_bench | logic | engine and model, Icarus | 0 | 0 | met | 168 s |
+| trim_reset | reset | engine, Icarus | 0 | 0 | met | 1 s |
+| flow_violations, flow_slack_slow, flow_slack_fast | flow | engine, OpenROAD, sky130hd | 0; at least 0 ns | 0; 0.649 ns; 0.196 ns | met | 129 s |
+
+Both planted faults of the macro's configuration (clkref_equal_divider, trim_keep_inverted) were
+caught in that run. The third circuit fault, which must move a figure of the model, is not built
+(signoff/pending). The trim figures move from run to run by up to 1.5 mV at one seed (70.27
+against 71.45 mV at seed 2 in the run of commit ac362c7), which was not traced, and the point
+without a balance moved between runs. The CI run exceeds the 30 minutes and 200 CPU-minutes of
+the plan (ci_cpu_time in signoff/pending).
+
+signoff/agc.toml and signoff/pierce_core.toml end in SIGNOFF PASS in the same run; it stopped
 at the macro's two misses that were not listed yet, before signoff/trim_dac.toml. The next run,
 on a clean clone of commit fc86f7a with both listed, ended in SIGNOFF OPEN for the macro and
 SIGNOFF PASS for all three cells (18.3 minutes, 123.4 CPU-minutes); its macro figures differ from

@@ -104,8 +104,8 @@ The run column names the run that made the figure.
 | CI-trim | `bash .ci/run` on a clean clone, with the model, the trim engine and their benches | 3b5c027 | 2026-12-24 |
 
 The circuits and the transistor benches of commits 0c06a77, fc86f7a, 5194009 and 3b5c027 are the
-same; the last adds the model, the trim engine and their benches. Its run reproduced the older
-runs' figures within the differences that the README gives.
+same; the last adds the model, the trim engine and their benches. Its run gave the older rows
+within 0.5 % of the table's figures (osc_tt 78.02 against 78.06 mV).
 
 ### Supply and start-up
 
@@ -130,12 +130,12 @@ runs' figures within the differences that the README gives.
 | Gate amplitude at code 0 | reach_low | Cp 3 pF, 27 °C at every process and supply corner | 84.99 (ss) | 87.73 | 96.67 (ff) | at least 84 | mV | macro | CI |
 | Gate amplitude at code 31 | reach_high | Cp 1 pF, 27 °C at every process and supply corner | 58.48 (ss) | 62.71 | 67.56 (ff) | at most 76 | mV | macro | CI |
 | Trim DAC ratio error | dac_keff | K_eff against the unit count, codes 0, 16 and 31 | | | 0.170 (ff_hot) | at most 0.5 | % | block, extracted | CI-dac |
-| Gate amplitude after trim | amp_trim | 27 °C, Cp 1 to 3 pF, 7 of 9 points | 72.07 (tt, 2 pF) | 72.07 | 82.45 (ss_cold, 1 pF) | 68 to 92 | mV | model search, macro amplitude | CI-trim |
-| Gate amplitude after trim, mismatch | amp_trim_mc | 27 °C, Cp 2 pF, ten seeds | 71.29 (seed 4) | | 82.17 (seed 3) | 68 to 92 | mV | model search, macro amplitude | CI-trim |
+| Gate amplitude after trim | amp_trim | 27 °C, Cp 1 to 3 pF, 8 of 9 points (no balance at tt, 1 pF) | 73.38 (tt, 3 pF) | 73.50 | 82.16 (ss_cold, 1 pF) | 68 to 92 | mV | model search, macro amplitude | CI-trim |
+| Gate amplitude after trim, mismatch | amp_trim_mc | 27 °C, Cp 2 pF, ten seeds | 70.27 (seed 2) | | 82.45 (seed 3) | 68 to 92 | mV | model search, macro amplitude | CI-trim |
 | Untrimmed spread | amp_untrimmed | 27 °C, code 16, Cp 1 to 3 pF | 63.98 (ss_cold, 3 pF) | 80.74 (2 pF) | 97.72 (ff_hot, 1 pF) | reported | mV | model | CI-trim |
-| Untrimmed spread, mismatch | amp_untrimmed_mc | 27 °C, code 16, Cp 2 pF, ten seeds | 74.87 (seed 10) | | 92.12 | reported | mV | model | CI-trim |
-| Gate amplitude over temperature | amp_temp | 0 and 70 °C at the code trimmed at 27 °C, Cp 2 pF | 71.99 (ff_hot, 0 °C) | 72.17 (0 °C), 76.29 (70 °C) | 78.94 (ss_cold, 70 °C) | 55 to 110 | mV | model search, macro amplitude | CI-trim |
-| Model against transistors | model_match | code 16, Cp 2 pF | 0.81 (ff_hot) | 3.79 | 3.79 (tt) | at most 10 | % | model and macro | CI-trim |
+| Untrimmed spread, mismatch | amp_untrimmed_mc | 27 °C, code 16, Cp 2 pF, ten seeds | 74.87 (seed 10) | | 92.12 (seed 2) | reported | mV | model | CI-trim |
+| Gate amplitude over temperature | amp_temp | 0 and 70 °C at the code trimmed at 27 °C, Cp 2 pF | 72.99 (tt, 0 °C) | 72.99 (0 °C), 75.84 (70 °C) | 78.35 (ss_cold, 70 °C) | 55 to 110 | mV | model search, macro amplitude | CI-trim |
+| Model against transistors | model_match | code 16, Cp 2 pF | 1.11 (ss_cold) | 3.01 | 3.01 (tt) | at most 10 | % | model and macro | CI-trim |
 | AGC loop overshoot | agc_loop | 4-LSB trim step at the regulated point, code 16 to 20 | 0 | 0 | 0 | at most 20 | % | model | CI-trim |
 | Lowest drain voltage | xd_valley | Cp 1 to 3 pF | 192.5 (ff_hot, 1 pF) | 318.1 (2 pF) | 403.6 (ss_cold, 3 pF) | at least 100 | mV | macro | CI |
 | Supply minus the drain's peak | xd_headroom | Cp 1 to 3 pF | 114.7 (ss_cold, 1 pF) | 608.5 (2 pF) | 951.7 (ff_hot, 3 pF) | at least 120 | mV | macro | CI |
@@ -156,7 +156,7 @@ ss_cold with Cp 1 pF, where the drain peaks at 1.51 V.
 | Rise and fall delay difference | clksq_skew | 55 and 110 mV on the gate | 13.4 (tt, 55 mV) | 29.9 | 43.4 (ss_cold, 110 mV) | at most 150 | ns | block | CI |
 | Kick-back on XG | clksq_kick | 55 and 110 mV on the gate | 0.226 (tt, 55 mV) | 0.446 | 0.457 (ff_hot, 110 mV) | at most 0.5 | mV | block | CI |
 | Comparator supply current | clksq_idd | 80 mV on the gate, CV²f of CLK included | | 0.084 | | at most 0.1 | uA | block | CI |
-| Duty cycle at the trimmed code, mismatch | trim_duty_mc | 27 °C, Cp 2 pF, the seeds of amp_trim_mc | 50.05 (seed 2) | | 52.66 (seed 1) | 40 to 60 | % | macro | CI-trim |
+| Duty cycle at the trimmed code, mismatch | trim_duty_mc | 27 °C, Cp 2 pF, the seeds of amp_trim_mc | 49.99 (seed 2) | | 52.65 (seed 1) | 40 to 60 | % | macro | CI-trim |
 | Clock reference settling after power-up | clkref_powerup | within 1 mV of its final value | 176 (ff_hot) | 287 | 408 (ss_cold) | at most 500 | us | block | CI |
 
 Pushing is taken from .ac, because a transient's trapezoidal steps lower the frequency by more
@@ -305,6 +305,6 @@ point lies within the stretch goal of 45 to 55 %.
 
 The amplitude against code at Cp 1, 2 and 3 pF and the start-up envelope at Cp 2 pF come from the
 real-number model with the parameter sets of tests/cases/model, one for each corner at its own
-temperature. The model lies within 3.8 % of the transistors at code 16 and Cp 2 pF
+temperature. The model lies within 3.1 % of the transistors at code 16 and Cp 2 pF
 (model_match). At Cp 3 pF and low codes it reads up to 6 % high, so a Cp 3 pF part trims
 slightly below the model's crossing of the trip amplitude.
