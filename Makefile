@@ -32,9 +32,9 @@ osc: layout
 START_RUNS := build/start-law
 JOBS ?=
 start-law: layout
-	-signoff sim signoff/tine.toml osc --corner tt,ss_cold,ff_hot --at cp=1e-12,2e-12,3e-12 $(JOBS) \
+	-signoff sim signoff/tine.toml settle --corner tt,ss_cold,ff_hot --at cp=1e-12,2e-12,3e-12 $(JOBS) \
 	    --at code=16 --samples 0 --out $(START_RUNS)/corners
-	-signoff sim signoff/tine.toml osc --corner tt --at cp=1e-12,2e-12,3e-12 --at code=0,31 $(JOBS) \
+	-signoff sim signoff/tine.toml settle --corner tt --at cp=1e-12,2e-12,3e-12 --at code=0,31 $(JOBS) \
 	    --at temp=27 --samples 0 --out $(START_RUNS)/codes
 	$(PYTHON) tools/fit_start.py $(START_RUNS)
 
@@ -50,9 +50,9 @@ crossings: layout
 STEP_CODES ?= 12,13
 trim-step: layout
 	@mkdir -p build
-	-signoff sim signoff/tine.toml osc --corner tt --at cp=2e-12 --at code=$(STEP_CODES) --at temp=27 \
+	-signoff sim signoff/tine.toml settle --corner tt --at cp=2e-12 --at code=$(STEP_CODES) --at temp=27 \
 	    --samples 0 $(JOBS) --out build/trim-step | tee build/trim-step.log
-	@sed -n 's/^osc tt code=\([0-9.]*\).* amp_mv=\([-0-9.e+]*\).*/\1 \2/p' build/trim-step.log | sort -n | \
+	@sed -n 's/^settle tt code=\([0-9.]*\).* amp_mv=\([-0-9.e+]*\).*/\1 \2/p' build/trim-step.log | sort -n | \
 	    awk '{code[NR] = $$1; amp[NR] = $$2} \
 	    END {if (NR != 2) {print "trim-step: no amplitude at both codes" > "/dev/stderr"; exit 1} \
 	    printf "trim-step: code %d %.2f mV, code %d %.2f mV, step %.2f mV\n", code[1], amp[1], code[2], amp[2], amp[1] - amp[2]}'

@@ -1,9 +1,14 @@
 * Gate amplitude by envelope balance from a predicted start
 
 .param code=16 cp=2p ibias=20n vref=80m pden=0 dvdd=0
-.param astart=80m slope=-40 sva=0.17
+.param slope=-40 sva=0.17
 .include bench/harness.spice
 .include bench/resonator.spice
+.include bench/start.spice
+
+* Predicted gate amplitude, from the start law unless the point sets it
+* The law gives the osc deck's start through Cp + 1.2 pF, which reaches the same motional current.
+.param astart={start_law*(cp+1.2p)/(cp+2.25p)}
 
 * Motional current for a gate amplitude of astart. The gate sees the motional current through
 * about Cp + 2.25 pF at the balance (tt, Cp 2 pF); the deck corrects the rest in its first move.
@@ -61,7 +66,11 @@ let later_hold = 0.2m
 let hold_per_step = 1.5m
 let gap = 2 * period
 let window_length = 0.4m
-let edge_cycles = 6
+let block_length = 4 * period
+let blocks = 10
+let block_levels = vector(10) * 0
+let block_times = vector(10) * 0
+let most_windows = 6
 
 * Steering
 * The gate's amplitude follows the motional current's to about the power 1.3, because the
@@ -73,10 +82,10 @@ let margin = 0.015
 let first_reach = 0.12
 let reach = 0.06
 
-let window_start = vector(3) * 0
-let gates = vector(3) * 0
-let rates = vector(3) * 0
-let levels = vector(3) * 0
+let window_start = vector(6) * 0
+let gates = vector(6) * 0
+let rates = vector(6) * 0
+let levels = vector(6) * 0
 let windows = 0
 let now = 0
 let gate = 0
@@ -101,7 +110,7 @@ while sample < 3
   let now = samples[$&sample]
   stop when time = $&now
   if sample = 0
-    tran 92.7n 3m 0 92.7n
+    tran 92.7n 6m 0 92.7n
   else
     resume
   end
@@ -146,7 +155,7 @@ end
 echo "balance: gate $&sample_gates V and VA $&sample_levels V in the first settling, limits $&first_gate V and $&first_level V"
 
 let pass = 0
-while pass < 4
+while pass <= most_windows
   if pass > 0
     * Window
     let index = pass - 1
@@ -155,31 +164,31 @@ while pass < 4
     stop when time = $&now
     resume
 
-    * Growth of the motional current (the voltage across Lm) from the fundamentals of the
-    * window's first and last cycles, for the next move only. A peak-to-peak reading at about 150
-    * points a cycle errs by 2e-4, which is 0.5 /s over a window.
+    * Growth of the motional current (the voltage across Lm), for the steering only: a line
+    * fitted to the logarithm of its fundamental over blocks of four cycles, as the post fits it
+    * cycle by cycle. A peak-to-peak reading at about 150 points a cycle errs by 2e-4, which is
+    * 0.5 /s over a window.
     let motional = v(xres.m1) - v(xres.m2)
     let sine = motional * sin(omega * time)
     let cosine = motional * cos(omega * time)
-    let edge_length = edge_cycles * period
-    let from = window_start[$&index]
-    let to = from + edge_length
-    let motional_sine = 0
-    let motional_cosine = 0
-    meas tran motional_sine integ sine from=$&from to=$&to
-    meas tran motional_cosine integ cosine from=$&from to=$&to
-    let first = sqrt(motional_sine^2 + motional_cosine^2)
-    let from = now - edge_length
-    let motional_sine = 0
-    let motional_cosine = 0
-    meas tran motional_sine integ sine from=$&from to=$&now
-    meas tran motional_cosine integ cosine from=$&from to=$&now
-    let last = sqrt(motional_sine^2 + motional_cosine^2)
-    if first <= 0 or last <= 0
+    let block = 0
+    while block < blocks
+      let from = window_start[$&index] + block * block_length
+      let to = from + block_length
+      let motional_sine = 0
+      let motional_cosine = 0
+      meas tran motional_sine integ sine from=$&from to=$&to
+      meas tran motional_cosine integ cosine from=$&from to=$&to
+      let block_levels[$&block] = ln(sqrt(motional_sine^2 + motional_cosine^2) + 1e-30)
+      let block_times[$&block] = from + block_length / 2
+      let block = block + 1
+    end
+    if block_levels[0] < -60
       echo "balance: no motional current in window $&pass"
       quit 1
     end
-    let rate = ln(last / first) / (window_length - edge_length)
+    let centred = block_times - mean(block_times)
+    let rate = mean(centred * (block_levels - mean(block_levels))) / mean(centred * centred)
 
     * Gate amplitude from the fundamental of the last three cycles, and VA's mean over them
     let from = now - 3 * period
@@ -213,16 +222,18 @@ while pass < 4
     let windows = pass
     echo "balance: window $&pass, gate $&gate V, growth $&rate /s, VA $&level V"
 
-    * Stop once two windows bracket the balance
+    * Stop once this window and an earlier one bracket the balance in order, the growing one
+    * below the decaying one. A pair in the wrong order means that a slow node still drifts, so
+    * the deck takes another window.
     let bracketed = 0
     let other = 0
     while other < index
-      if rates[$&other] * rate < 0
+      if rates[$&other] * rate < 0 and (gates[$&other] - gate) * rate > 0
         let bracketed = 1
       end
       let other = other + 1
     end
-    if bracketed = 1 or pass = 3
+    if bracketed = 1 or pass = most_windows
       break
     end
 

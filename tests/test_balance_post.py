@@ -75,6 +75,22 @@ def test_third_window_brackets_the_balance(tmp_path, capsys):
     assert float(amp.split("=")[1]) == pytest.approx(77.0, abs=0.05)
 
 
+def test_latest_pair_in_order_is_taken(tmp_path, capsys):
+    write_run(tmp_path / "balance.txt", [(0.077, 0.5), (0.078, -0.2), (0.0765, 0.1), (0.0784, -0.6)])
+    balance_post.main(tmp_path)
+    # Zero growth at 76.5 + 1.9 * 0.1 / 0.7 mV, from the fourth window and the third
+    assert printed(capsys, "amp_mv") == pytest.approx(76.77, abs=0.05)
+
+
+def test_pair_in_the_wrong_order_is_passed_over(tmp_path, capsys):
+    windows = [(0.080, -0.3), (0.0765, 0.8), (0.081, -0.2), (0.079, 0.3), (0.078, -0.4)]
+    write_run(tmp_path / "balance.txt", windows)
+    balance_post.main(tmp_path)
+    # The fifth window decays below the fourth, which grows, so the second pairs with it:
+    # 76.5 + 1.5 * 0.8 / 1.2 mV
+    assert printed(capsys, "amp_mv") == pytest.approx(77.5, abs=0.05)
+
+
 def test_balance_just_past_the_windows_is_extrapolated(tmp_path, capsys):
     write_run(tmp_path / "balance.txt", [(0.080, -0.4), (0.084, -1.2), (0.090, -2.4)])
     balance_post.main(tmp_path)

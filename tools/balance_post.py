@@ -10,7 +10,7 @@ from osc_post import extrapolate, window_cycles
 from waves import WaveError, check_one_edge_per_cycle, duty_cycle, growth_rate, read_wrdata, zero_growth
 
 COLUMNS = ["v(xg)", "v(clk)", "motional", "windowcolumn", "startcolumn"]
-MAX_WINDOWS = 3
+MAX_WINDOWS = 6
 
 
 def measure_windows(path):
@@ -22,7 +22,7 @@ def measure_windows(path):
     marks = columns["windowcolumn"]
     count = int(round(float(marks.max())))
     if count < 2 or count > MAX_WINDOWS:
-        raise WaveError(f"{path}: {count} windows marked, not 2 or 3")
+        raise WaveError(f"{path}: {count} windows marked, not 2 to {MAX_WINDOWS}")
     results = []
     for window in range(1, count + 1):
         _, gate, edges = window_cycles(time, columns["v(xg)"], marks, window)
@@ -34,27 +34,40 @@ def measure_windows(path):
     return results
 
 
+def latest_bracket(points):
+    """The latest pair of windows that brackets the balance in order, a growing window below a
+    decaying one, as (growing, decaying), or None.
+
+    The later windows have settled longest, so the pair with the latest window is taken, and of
+    those the one with the latest partner."""
+    for last in range(len(points) - 1, 0, -1):
+        for other in range(last - 1, -1, -1):
+            pair = sorted([points[last], points[other]])
+            if pair[0][1] > 0 > pair[1][1]:
+                return pair[0], pair[1]
+    return None
+
+
 def main(folder):
-    """Zero growth between the closest growing and decaying windows, or just beyond the windows
-    where none brackets it, and the duty of the window nearest that balance."""
+    """Zero growth between the latest growing and decaying windows in order, or just beyond the
+    windows where none brackets it, and the duty of the window nearest that balance."""
     results = measure_windows(os.path.join(folder, "balance.txt"))
-    growing, decaying = [], []
     for window, (amplitude, rate, cycles, _) in enumerate(results, 1):
         print(f"window{window}_amp_mv = {amplitude * 1e3:.3f}")
         print(f"window{window}_rate_per_s = {rate:.4g}")
         print(f"window{window}_cycles = {cycles}")
-        (growing if rate > 0 else decaying).append((amplitude, rate))
 
-    if growing and decaying:
-        low = max(growing)
-        high = min(decaying)
-        if low[0] >= high[0]:
-            raise WaveError(f"a growing window ({low[0] * 1e3:.1f} mV) lies above a decaying one ({high[0] * 1e3:.1f} mV)")
+    points = [(amplitude, rate) for amplitude, rate, _, _ in results]
+    pair = latest_bracket(points)
+    if pair:
+        low, high = pair
         balance = zero_growth(low, high)
         print("extrapolated = 0")
-    else:
-        low, high, balance = extrapolate([(amplitude, rate) for amplitude, rate, _, _ in results])
+    elif all(rate > 0 for _, rate in points) or all(rate < 0 for _, rate in points):
+        low, high, balance = extrapolate(points)
         print("extrapolated = 1")
+    else:
+        raise WaveError("the windows change sign with the amplitude only in the wrong order")
     print(f"low_amp_mv = {low[0] * 1e3:.3f}")
     print(f"high_amp_mv = {high[0] * 1e3:.3f}")
     print(f"amp_mv = {balance * 1e3:.2f}")
