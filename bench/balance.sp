@@ -45,8 +45,9 @@ btemp tempinfo 0 v=temper
 .option klu
 
 * The envelope moves by 1e-5 of its amplitude in a cycle, so the growth needs a tighter
-* tolerance than the default: at reltol=1e-3 the growth rate changed by 12 /s between steps of
-* 46 and 185 ns, at 1e-4 and 92.7 ns it lies within 0.2 /s of the 1e-5 result.
+* tolerance than the default. reltol=1e-4 still reads the growth about 1 /s low near the balance,
+* which puts the balance 2.5 to 5 % below the one at 1e-5, while 1e-5 costs 1.5 to 2 times as
+* much CPU (doc/failures.md).
 .option reltol=1e-4
 
 .control

@@ -23,6 +23,19 @@ class BenchError(RuntimeError):
     pass
 
 
+def printed_values(text, name):
+    """The "name = number" lines of a tool's output."""
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{name} printed {line.strip()!r}, which is not a number") from None
+    return values
+
+
 def simulate(folder, sources, top, plusargs, name):
     """Compile and run an Icarus bench; return the values it printed."""
     folder = Path(folder)
@@ -36,15 +49,7 @@ def simulate(folder, sources, top, plusargs, name):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout or "ERROR" in done.stdout.upper().replace("ERROR_", ""):
         raise BenchError(f"{name}: the model stopped: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
-    values = {}
-    for line in done.stdout.splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{name} printed {line.strip()!r}, which is not a number") from None
-    return values
+    return printed_values(done.stdout, name)
 
 
 def model(folder, params, mode, **options):
@@ -72,23 +77,14 @@ def transistor_balance(folder, code, start_v, slope=None):
     (run_folder / "post.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"balance_post at code {code}: {done.stderr.strip()}")
-    values = {}
-    for line in done.stdout.splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
+    values = printed_values(done.stdout, "balance_post")
     return need(values, "amp_mv", "balance_post"), values
 
 
 def parameters(folder, temp=None, detector=True):
     print("model: parameters from the blocks in place", flush=True)
     argv = [str(folder)] + (["--temp", str(temp)] if temp is not None else []) + ([] if detector else ["--no-detector"])
-    saved = sys.argv
-    sys.argv = ["model_params.py"] + argv
-    try:
-        return model_params.main()
-    finally:
-        sys.argv = saved
+    return model_params.main(argv)
 
 
 def modelcmp(folder):

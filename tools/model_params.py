@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -160,15 +161,15 @@ def measured_detector(whole):
             "clk_offset_v": duty_amplitude * math.sin(math.pi * (duty - 0.5))}
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="run folder for the decks and the parameters")
     parser.add_argument("--temp", type=float, help="simulate the blocks at this temperature, not the corner's")
     parser.add_argument("--no-detector", action="store_true", help="leave the detector and the comparator out, for "
                         "benches that never enable the detector and read no clock duty; the model then refuses PD_EN")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     folder = Path(args.folder)
-    temp = args.temp if args.temp is not None else float(__import__("os").environ["SIGNOFF_TEMP"])
+    temp = args.temp if args.temp is not None else float(os.environ["SIGNOFF_TEMP"])
     ut = BOLTZMANN_OVER_Q * (temp + 273.15)
 
     print("model: blocks of the whole macro", flush=True)
@@ -231,15 +232,15 @@ def main():
         "clk_min_v": CLOCK_MIN_V,
         "static_a": idd0 - start_current,
         "clk_load_f": CLOCK_LOAD_F,
-        "vdd_v": float(__import__("os").environ["SIGNOFF_VDD"]),
+        "vdd_v": float(os.environ["SIGNOFF_VDD"]),
         "noise_v": math.sqrt(2 * BOLTZMANN_OVER_Q * 1.602176634e-19 * (temp + 273.15) / LM)
                    / (2 * math.pi * FS * core_params["c1_f"]),
     }
     path = folder / "tine_osc.params"
     with open(path, "w") as out:
         out.write("# tine_osc model parameters, written by tools/model_params.py from the block simulations in "
-                  f"{folder} (corner {__import__('os').environ.get('SIGNOFF_CORNER')}, "
-                  f"seed {__import__('os').environ.get('SIGNOFF_SEED') or 'none'}, {temp:g} C)\n")
+                  f"{folder} (corner {os.environ.get('SIGNOFF_CORNER')}, "
+                  f"seed {os.environ.get('SIGNOFF_SEED') or 'none'}, {temp:g} C)\n")
         if args.no_detector:
             out.write("# The detector and the comparator were not simulated: detector_known is 0\n")
         for name, value in params.items():
