@@ -738,3 +738,39 @@ by hand: 1.6 % at 10 ms, 10 % at 20 ms, 23 % at 50 ms), against 0.8 ms in the de
 blocks whose schematics the macro simulates cannot move that pole alone.
 
 Fix: none yet. The slip and its [[fault]] were taken out, and the part stands in signoff/pending.
+
+## Balance deck steered by a two-edge growth
+
+The landing CI run of commit 332835b ended in SIGNOFF FAIL on the macro's spec check (exit 2,
+1946 s). The part of its output on record does not name the row. The balance deck then took the
+growth for its steering from the motional fundamental of each window's first and last six
+cycles, which differed from the post's cycle-by-cycle fit by up to 1 /s near the balance. The
+deck stopped at pairs that the post did not see as a bracket (ff_hot, Cp 3 pF: +0.13 /s at
+75.4 mV in the deck, decaying in the post) and steered away from the balance at tt with Cp 1 pF
+(three decaying windows at 77.9 to 79.6 mV, CI run of commit ac362c7). The points without a
+balance moved between runs, so amp_trim, listed as missed, could come out met, and a row that
+was met could lose a point. Either fails the check.
+
+Fix: the deck fits the growth over ten blocks of four cycles, takes up to six windows, and stops
+only when the last window and an earlier one bracket the balance in order (the growing one
+below the decaying one). The post takes the latest such pair. With this, all four points of
+`signoff sim signoff/tine.toml trim --corner tt,ff_hot --samples 0 --at cp=1e-12,3e-12 --at temp=27`
+balanced (72.62 to 81.03 mV, two or three windows, 2026-12-24), among them tt with Cp 1 pF at
+79.30 mV.
+
+## osc bench at 300 s a point
+
+The osc bench settled 2 ms from the start law and took three windows with 0.8 ms after each
+move, 5.5 ms of transient and 301 to 334 s of CPU a point, which put the CI run over its CPU
+budget, and at tt with Cp 1 pF its windows still decayed everywhere (osc_cp).
+
+Fix: the osc rows run the balance deck, started from the start law. `signoff sim
+signoff/tine.toml osc --corner tt --samples 0` (2026-12-24) gave 78.27 mV at tt (the long deck:
+78.04 mV in the CI run of commit 3b5c027), 84.64 mV at Cp 1 pF after four windows, 66.29 mV at
+Cp 3 pF (65.64), 88.45 mV at code 0 with Cp 3 pF and 64.16 mV at code 31 with Cp 1 pF, for 79
+to 159 s a point. The long deck stays as the settle bench, which `make start-law` fits the start
+law to.
+
+The same five points at reltol 1e-5 gave 81.16, 86.78, 69.89, 92.03 and 66.48 mV, 2.5 to 5.4 %
+above 1e-4, for 127 to 237 s a point. The deck keeps 1e-4, because 1e-5 would take the CI run
+over its CPU budget again (osc_reltol_error in signoff/pending).
