@@ -152,10 +152,16 @@ Cp 1 pF it lies 8 % below the balances of the single runs in doc/agc.md (85.1 ag
 tt, 79.4 against 86.5 mV at ss_cold), so the 5 % of the plan is not met there.
 
 The osc bench finds the amplitude where the motional current's envelope neither grows nor
-decays, in one transient of 5.5 ms with three windows of 65 cycles. Between windows the
-motional resistance is stepped for 50 us to move the amplitude, and the balance is interpolated
-between the closest growing and decaying windows, or taken just past them (within 5 %) from a
-line fitted to all three. An osc point costs 301 s of CPU, above the 3 minutes of the plan.
+decays, in one transient from a predicted start (bench/balance.sp). It first settles the macro
+for 0.35 ms with the regulator's filter bypassed, then moves the amplitude to the start by
+stepping the motional resistance for 50 us while VA is held at its predicted level, and takes
+windows of 0.4 ms. After each window it aims the next move past the zero growth that it
+predicts, and it stops once the last window and an earlier one bracket the balance in order, or
+after six windows. The post interpolates the balance between the latest such pair, or takes it
+just past the windows (within 5 %) from a line fitted to them. The osc rows start at the start
+law of bench/start.spice; the trim, ampt and modelcmp benches start at the model's amplitude
+and steer by its slope. The earlier deck with 2 ms of settling and three fixed windows stays as
+the settle bench, which `make start-law` fits the law to.
 
 ## Drawn cells
 
@@ -193,7 +199,7 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in `s
 | `make model-record` | the model's amplitude at every code and its start-up envelope, from those parameter sets, in build/model/ |
 | `make logic` | the trim engine's testbench around the model and its reset test, in Icarus |
 | `make flow` | the trim engine through the kit's OpenROAD flow on sky130hd, slow and fast corners |
-| `make start-law` | the osc bench at every corner and Cp and at the end codes, fitted into bench/start.spice by tools/fit_start.py |
+| `make start-law` | the settle bench at every corner and Cp and at the end codes, fitted into bench/start.spice by tools/fit_start.py |
 | `make trim-step` | the amplitude at two neighbouring codes near 80 mV (12 and 13 by default) at tt, Cp 2 pF |
 | `make crossings` | each block's shortest bench once at the crossings of the specification's ranges (crossings/crossings.toml), outside CI |
 
