@@ -132,10 +132,13 @@ folders' time stamps, with eight runs sharing the cores.
 | flow_violations, flow_slack_slow, flow_slack_fast | flow | engine, OpenROAD, sky130hd | 0; at least 0 ns | 0; 0.649 ns; 0.196 ns | met | 129 s |
 
 Both planted faults of the macro's configuration (clkref_equal_divider, trim_keep_inverted) were
-caught in that run. The third circuit fault, which must move a figure of the model, is not built
-(signoff/pending). The trim figures move from run to run by up to 1.5 mV at one seed (70.27
-against 71.45 mV at seed 2 in the run of commit ac362c7), which was not traced, and the point
-without a balance moved between runs. The CI run exceeds the 30 minutes and 200 CPU-minutes of
+caught in that run. The third circuit fault, tests/faults/clk_on_drain.patch, wires the squaring
+comparator to XD in place of XG and must fail model_match. It was run on its own and not yet in
+CI: `signoff sim signoff/tine.toml modelcmp --samples 0` with the patch applied gives 15.07 % at
+ff_hot (the model 88.55 mV, the transistors 76.95 mV), 7.53 % at tt and 8.10 % at ss_cold,
+against 1.24 % at ff_hot without it (2026-12-24, on commit ce8093a). The trim figures move from
+run to run by up to 1.5 mV at one seed (70.27 against 71.45 mV at seed 2 in the run of commit
+ac362c7), which was not traced, and the point without a balance moved between runs. The CI run exceeds the 30 minutes and 200 CPU-minutes of
 the plan (ci_cpu_time in signoff/pending).
 
 signoff/agc.toml and signoff/pierce_core.toml end in SIGNOFF PASS in the same run; it stopped

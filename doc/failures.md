@@ -737,7 +737,12 @@ overshoot stays at 0 % until the regulator's pole passes about 30 ms (the model 
 by hand: 1.6 % at 10 ms, 10 % at 20 ms, 23 % at 50 ms), against 0.8 ms in the design, and the
 blocks whose schematics the macro simulates cannot move that pole alone.
 
-Fix: none yet. The slip and its [[fault]] were taken out, and the part stands in signoff/pending.
+Fix: the slip and its [[fault]] were taken out.
+
+The model fault is now the comparator wired to the drain (tests/faults/clk_on_drain.patch). At
+ff_hot the model's amplitude barely moves under it (88.43 to 88.55 mV) while the transistors'
+falls from 87.34 to 76.95 mV, so model_match reads 15.07 % (`signoff sim signoff/tine.toml
+modelcmp --corner ff_hot --samples 0`, 2026-12-24).
 
 ## Balance deck steered by a two-edge growth
 
