@@ -46,7 +46,13 @@ close $handle
 set out [open build/pex/$cell.spice w]
 puts $out "* Extracted from build/gds/$cell.gds by tools/extract.tcl, with parallel devices merged"
 set found 0
+set capacitors {}
 foreach line $lines {
+    # Hold the capacitors back, because Magic writes them in a different order from run to run
+    if {[string index $line 0] eq "C"} {
+        lappend capacitors [lrange $line 1 end]
+        continue
+    }
     if {[lindex $line 0] eq ".subckt"} {
         set drawn [lrange $line 2 end]
         if {[lsort $drawn] ne [lsort $ports]} {
@@ -56,6 +62,12 @@ foreach line $lines {
         set line ".subckt $cell $ports"
         set found 1
     } elseif {[lindex $line 0] eq ".ends"} {
+        # Write the capacitors sorted and numbered afresh, so that each build gives the same deck
+        set index 0
+        foreach capacitor [lsort $capacitors] {
+            puts $out "C$index $capacitor"
+            incr index
+        }
         set line ".ends $cell"
     }
     puts $out $line

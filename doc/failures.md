@@ -779,3 +779,26 @@ law to.
 The same five points at reltol 1e-5 gave 81.16, 86.78, 69.89, 92.03 and 66.48 mV, 2.5 to 5.4 %
 above 1e-4, for 127 to 237 s a point. The deck keeps 1e-4, because 1e-5 would take the CI run
 over its CPU budget again (osc_reltol_error in signoff/pending).
+
+## Extraction order changed the figures between builds
+
+The same balance deck gave 78.27 mV at tt in `signoff sim signoff/tine.toml osc --corner tt` on
+the design machine and 78.54 mV in the CI run of commit b649989 on a clean clone, and its first
+settling already differed in the fifth digit (73.7972 against 73.7993 mV). The decks were equal.
+build/pex/agc.spice and build/pex/trim_dac.spice were not: Magic writes the extracted
+capacitors in a different order on each build, which changes the order in which ngspice sums
+the matrix, and the balance's steering carries that rounding into a few tenths of a percent.
+
+Fix: tools/extract.tcl writes the capacitors sorted and numbered afresh, so that two builds of
+the same layout give the same file (checked with two builds of both cells, 2026-12-24).
+
+## Duty bench with a shorter settling
+
+The duty bench settles 1 ms from the start law before it records 54 cycles, and its 42 runs cost
+35 CPU-minutes of the CI run. A trial with the regulator's filter bypassed (3 MOhm) for the first
+0.35 ms and 0.75 ms of settling in all left the duty within 0.6 % of the CI run's at tt, but moved
+the drain's peak from 1546.6 to 1071.3 mV at Cp 1 pF and from 1191.5 to 1084.2 mV at Cp 2 pF, and
+the amplitude at Cp 1 pF from 85.13 to 93.56 mV (`signoff sim signoff/tine.toml duty --corner
+tt`, 2026-12-24). The gate follows the drain through Rb over milliseconds, so the drain's DC level
+had not settled in either run. The trial was not kept, and the find stands in signoff/pending
+(xd_dc_settling).
