@@ -49,8 +49,8 @@ set found 0
 set capacitors {}
 foreach line $lines {
     # Hold the capacitors back, because Magic writes them in a different order from run to run
-    if {[string index $line 0] eq "C"} {
-        lappend capacitors [lrange $line 1 end]
+    if {[regexp {^C\S*\s+(.*)$} $line -> rest]} {
+        lappend capacitors $rest
         continue
     }
     if {[lindex $line 0] eq ".subckt"} {

@@ -790,7 +790,10 @@ capacitors in a different order on each build, which changes the order in which 
 the matrix, and the balance's steering carries that rounding into a few tenths of a percent.
 
 Fix: tools/extract.tcl writes the capacitors sorted and numbered afresh, so that two builds of
-the same layout give the same file (checked with two builds of both cells, 2026-12-24).
+the same layout give the same file (checked with two builds of both cells, 2026-12-24). Its
+first version split each line as a Tcl list, which wrote Magic's "$ **FLOATING" remark as
+"{$}", and every macro deck stopped on it (CI run of commit 339ec3e); it now keeps the rest of
+each line as written.
 
 ## Duty bench with a shorter settling
 
