@@ -29,8 +29,8 @@ whether that test exists in the repository today. Where it does not, the row sta
        corner, and one step must stay below 2.5 mV.
      - rows amp_trim and amp_trim_mc, and a recorded trim search at Cp 1 and 3 pF
      - yes: the trim bench; the model's amplitude at every code at Cp 1, 2 and 3 pF and every
-       corner is ``make model-record`` (doc/amp_codes.png); amp_trim has three points without a
-       balance, listed in ``signoff/pending``
+       corner is ``make model-record`` (doc/amp_codes.png); amp_trim is met at all nine points
+       (72.53 to 82.41 mV in the CI run of commit 81af704)
    * - R2
      - Start-up gm leaves the window in which Rn is at least 1.65 MOhm (18.6 to 49.1 uS over the
        corners and Cp), and code 31 with a low gm gives 1.19 MOhm.
@@ -92,9 +92,9 @@ whether that test exists in the repository today. Where it does not, the row sta
      - tau_f is at most 2 ms, a whole-macro transient costs at most 60 s of CPU, and one trim bench
        gives the trimmed, untrimmed and model figures from its own runs.
      - the CPU time of every bench in the README, from the CI run's folders (the report gives
-       only the check's total); in the CI run of 2026-12-24 a whole-macro transient cost about 85 s,
-       over the 60 s budget
-     - yes, budget missed
+       only the check's total); in the CI run of commit 81af704 the whole run took 184.7
+       CPU-minutes, 28.6 minutes on 8 cores, and an osc point 99 s on average, over the 60 s budget
+     - yes, budget of a transient missed
    * - R9
      - The trim engine runs on the macro's clock. A code that stops the oscillator, or a flag stuck
        high, halts it with PD_EN asserted.
@@ -232,10 +232,12 @@ results table, with the run that made them; a row that still misses stands in
    * - D10
      - The osc bench ran five transients of 85 s a point.
      - moderate
-     - One transient with three windows, Rm stepped for 50 us between them to move the
-       amplitude, the growth taken from the motional current, a 92.7 ns step at reltol 1e-4.
+     - One transient from a predicted start, the filter bypassed while the macro settles, Rm
+       stepped for 50 us between windows to move the amplitude, the growth taken from the
+       motional current, a 92.7 ns step at reltol 1e-4 (bench/balance.sp).
      - the README's CPU column
-     - yes, budget missed: 301 s a point in the CI run of commit 0c06a77
+     - yes: 82 to 195 s a point, 99 s on average, in the CI run of commit 81af704; one point of
+       eleven (tt, Cp 1 pF, four windows) over the 3 minutes
    * - D11
      - K_eff was a ratio of units in two cells.
      - moderate

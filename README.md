@@ -62,97 +62,88 @@ doc/agc.md gives the law and the sizes, doc/trim_dac.md the array.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 0c06a77
-(2026-12-24; 18.7 minutes on 8 cores, 128.6 CPU-minutes in all, from `time`). Each row is judged
-at tt, ss_cold and ff_hot unless it names its corners. "Macro" rows run the whole macro with the
-Pierce core extracted by the sign-off and the regulator and the DAC extracted with parallel
-devices merged (tools/extract.tcl); the bias block, the clock comparator and the detector are
-schematics there. "Block" rows run one block: a schematic unless it says "extracted". The CPU
-column is the sum of the bench's ngspice runs in that CI run (each run on one thread), from the
-run folders' time stamps.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 81af704
+(2026-12-24), which took 28.6 minutes on 8 cores and 184.7 CPU-minutes in all (182.4 user, 2.3
+system, from `time`). It ended in SIGNOFF OPEN for the macro, whose two misses are listed in
+`signoff/pending`, and in SIGNOFF PASS for agc, pierce_core and trim_dac. The run of commit
+b649989, with the same benches but an extraction whose capacitors came out in another order,
+took 33.5 minutes and 206 CPU-minutes; the cause of that difference was not traced.
+
+Each row is judged at tt, ss_cold and ff_hot unless it names its corners. "Macro" rows run the
+whole macro with the Pierce core extracted by the sign-off and the regulator and the DAC
+extracted with parallel devices merged (tools/extract.tcl); the bias block, the clock comparator
+and the detector are schematics there. "Block" rows run one block, a schematic unless it says
+"extracted". "Model" rows run model/tine_osc.sv in Icarus with parameters from the bench's own
+block simulations of the same corner and sample (doc/model.md); "search" rows run the trim engine
+on the model and take the amplitude at its code on the macro. The CPU column is the bench's time
+in that run from the run folders' time stamps, with eight runs sharing the cores.
 
 | Row | Bench | Netlist | Limit | Result (worst, where) | Status | Bench CPU |
 |---|---|---|---|---|---|---|
-| osc_tt | osc | macro | 55 to 110 mV | 78.06 mV (tt) | met | 3314 s for 11 points, 301 s a point |
-| osc_corners | osc | macro | 55 to 110 mV | 75.10 (ss_cold) to 86.95 mV (ff_hot) | met | (shared) |
-| osc_cp (own) | osc | macro | 55 to 110 mV | 65.64 mV at Cp 3 pF; no balance bracketed at Cp 1 pF | missed, pending | (shared) |
-| reach_low (own) | osc | macro | at least 84 mV, code 0, Cp 3 pF, 27 C | 84.99 mV (ss) to 96.67 mV (ff) | met | (shared) |
-| reach_high (own) | osc | macro | at most 76 mV, code 31, Cp 1 pF, 27 C | 58.48 mV (ss) to 67.56 mV (ff) | met | (shared) |
-| idd | idd | macro | at most 1.3 uA | 0.818 uA (tt, Cp 2 pF) | met | 45 s |
+| osc_tt | osc | macro | 55 to 110 mV | 77.95 mV (tt) | met | 1094 s for 11 points |
+| osc_corners | osc | macro | 55 to 110 mV | 75.45 (ss_cold) to 87.15 mV (ff_hot) | met | (shared) |
+| osc_cp (own) | osc | macro | 55 to 110 mV | 66.01 (Cp 3 pF) and 84.40 mV (Cp 1 pF), tt | met | (shared) |
+| reach_low (own) | osc | macro | at least 84 mV, code 0, Cp 3 pF, 27 C | 85.33 (ss_cold) to 96.71 mV (ff_hot) | met | (shared) |
+| reach_high (own) | osc | macro | at most 76 mV, code 31, Cp 1 pF, 27 C | 60.54 (ss_cold) to 71.37 mV (ff_hot) | met | (shared) |
+| idd | idd | macro | at most 1.3 uA | 0.817 uA (tt, Cp 2 pF) | met | 34 s |
 | rneg | rneg | macro | at least 1.65 MOhm | 1.786 MOhm (ff_hot, Cp 1 pF) | met | 34 s for 27 points |
 | rneg_code31_cp1, rneg_code0_cp3 (own) | rneg | macro | at least 1.65 MOhm | 2.043 and 1.939 MOhm (ff_hot) | met | (shared) |
 | rneg_codes (own) | rneg | macro | at least 1.3 MOhm | 1.365 MOhm (ss_cold, code 31, Cp 3 pF) | met | (shared) |
-| duty | duty | macro | 40 to 60 % | 49.98 (ss_cold) to 50.47 % (tt) | met | 1756 s for 42 runs |
-| duty_mc | duty | macro | 40 to 60 %, 10 seeds a corner | 46.50 to 52.98 % | met | (shared) |
-| duty_stretch, duty_stretch_mc | duty | macro | 45 to 55 % | 49.98 to 50.47 %; 46.50 to 52.98 % | met (stretch) | (shared) |
-| duty_cp (own) | duty | macro | 40 to 60 % | 50.24 to 51.09 % (tt, Cp 3 and 1 pF) | met | (shared) |
-| xd_valley (own) | duty | macro | at least 100 mV | 192.5 mV (ff_hot, Cp 1 pF) | met | (shared) |
-| xd_headroom (own) | duty | macro | at least 120 mV | 114.7 mV (ss_cold, Cp 1 pF) | missed, pending | (shared) |
-| pushing | push | macro | at most 10 ppm/V | 3.31 ppm/V (ff_hot) | met | 52 s |
-| reg_startup | regstart | core, regulator, DAC, bias, comparator | 0.9 to 1.1 | 0.967 (ss_cold) | met | 148 s |
-| r1_dc_error, r1_dc_error_mc (own) | agc | block, extracted | within 1 mV | 0.583 mV; 0.636 mV over seeds (ss_cold) | met | 222 s |
+| amp_trim | trim | search, macro | 68 to 92 mV | 72.53 (ff_hot, Cp 2 pF) to 82.41 mV (ss_cold, Cp 1 pF) | met | 3280 s for 19 points |
+| amp_trim_mc | trim | search, macro | 68 to 92 mV, 10 seeds | 71.40 to 82.06 mV | met | (shared) |
+| amp_untrimmed, amp_untrimmed_mc (stretch) | trim | model | reported | 63.98 (ss_cold, Cp 3 pF) to 97.72 mV (ff_hot, Cp 1 pF); 74.87 to 92.12 mV over seeds | reported | (shared) |
+| trim_duty_mc (own) | trim | macro | 40 to 60 % | 50.00 to 52.66 % | met | (shared) |
+| amp_temp | ampt | search at 27 C, macro at 0 and 70 C | 55 to 110 mV | 71.78 (ff_hot, 0 C) to 78.05 mV (ss_cold, 70 C) | met | 1030 s for 6 points |
+| model_match | modelcmp | model and macro | at most 10 % | 3.23 % (tt); 0.97 % at ss_cold | met | 308 s for 3 points |
+| agc_loop | agcloop | model | at most 20 % | 0 % | met | 47 s |
+| startup_model (stretch) | startup | model | at most 3 s | 1.294 s (ss_cold, 70 C) | met | 61 s |
+| duty | duty | macro | 40 to 60 % | 49.95 (ss_cold) to 50.51 % (tt) | met | 1723 s for 42 runs |
+| duty_mc | duty | macro | 40 to 60 %, 10 seeds a corner | 46.82 to 52.98 % | met | (shared) |
+| duty_stretch, duty_stretch_mc | duty | macro | 45 to 55 % | 49.95 to 50.51 %; 46.82 to 52.98 % | met (stretch) | (shared) |
+| duty_cp (own) | duty | macro | 40 to 60 % | 50.35 to 51.47 % (tt, Cp 3 and 1 pF) | met | (shared) |
+| xd_valley (own) | duty | macro | at least 100 mV | 192.4 mV (ff_hot, Cp 1 pF) | met | (shared) |
+| xd_headroom (own) | duty | macro | at least 120 mV | 114.6 mV (ss_cold, Cp 1 pF) | missed, pending | (shared) |
+| pushing | push | macro | at most 10 ppm/V | 3.31 ppm/V (ff_hot) | met | 51 s |
+| reg_startup | regstart | core, regulator, DAC, bias, comparator | 0.9 to 1.1 | 0.967 (ss_cold) | met | 124 s |
+| r1_dc_error, r1_dc_error_mc (own) | agc | block, extracted | within 1 mV | 0.583 mV; 0.636 mV over seeds (ss_cold) | met | 186 s |
 | tau_f (own) | agc | block, extracted | 0.2 to 2 ms | 0.283 (ff_hot) to 0.312 ms (ss_cold) | met | (shared) |
-| clkref_dc_error (own) | clkref | block | within 1 mV | 0.404 mV (ff_hot) | met | 225 s |
+| clkref_dc_error (own) | clkref | block | within 1 mV | 0.404 mV (ff_hot) | met | 237 s |
 | clkref_powerup (own) | clkref | block | at most 500 us | 407.9 us (ss_cold) | met | (shared) |
-| clksq_duty_mc, its stretch row (own) | clksq | block | 40 to 60 %; 45 to 55 % at 55 mV | 47.89 to 50.88 % | met | 558 s |
+| clksq_duty_mc, its stretch row (own) | clksq | block | 40 to 60 %; 45 to 55 % at 55 mV | 47.89 to 50.88 % | met | 524 s |
 | clksq_skew, clksq_kick, clksq_idd (own) | clksq | block | 150 ns; 0.5 mV; 0.1 uA | 43.4 ns; 0.457 mV; 0.084 uA | met | (shared) |
 | detector_loop | detloop | block | at least 45 deg | 86.1 deg (ff_hot) | met | 1 s |
-| det_trip_error_mc (own) | dettrip | block | within 4 mV, 10 seeds | -2.35 to 3.88 mV | met | 584 s |
-| det_wake, det_off_current, det_xg_load (own) | detwake | block | 1 ms; 2 nA; 10 fF | 0.598 ms; 0.526 nA; 9.25 fF | met | 65 s |
-| det_zero_start (own) | detstart | block | at least 0.9 | 1.0 | met | 21 s |
-| restore_dc_error (own) | detrestore | block | within 1 mV | 0.746 mV (tt) | met | 598 s |
+| det_trip_error_mc (own) | dettrip | block | within 4 mV, 10 seeds | -2.34 to 3.88 mV | met | 529 s |
+| det_wake, det_off_current, det_xg_load (own) | detwake | block | 1 ms; 2 nA; 10 fF | 0.598 ms; 0.526 nA; 9.25 fF | met | 62 s |
+| det_zero_start (own) | detstart | block | at least 0.9 | 1.0 | met | 23 s |
+| restore_dc_error (own) | detrestore | block | within 1 mV | 0.746 mV (tt) | met | 560 s |
 | restore_dc_error_mc (own) | detrestore | block | within 1 mV, 10 seeds | -1.67 to 1.70 mV | missed, pending | (shared) |
 | resonator_decay (own) | resdecay | resonator | within 1 % of 2Lm/Rm | 0.098 % (tt) | met | 1 s |
-| core_rneg | core_rneg | pierce_core alone, extracted | at least 2.4 MOhm | 2.556 MOhm (ff_hot), signoff/pierce_core.toml | met | |
-| agc_start_current | agc_iout | agc alone, extracted | 0.96 to 1.44 uA | 1.166 (ss_cold) to 1.288 uA (ff_hot), signoff/agc.toml | met | |
-| dac_keff | dac_keff | trim_dac alone, extracted | within 0.5 % | 0.170 % (ff_hot), signoff/trim_dac.toml, from the CI run of commit fc86f7a | met | |
-
-The rows of the model, the trim engine and the trim search below come from `bash .ci/run` on a
-clean clone of commit 3b5c027 (2026-12-24; 31.9 minutes on 8 cores, 222 CPU-minutes, from
-`time`), which ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for agc, pierce_core and
-trim_dac. Its figures of the rows above lie within 0.5 % of the table's (osc_tt 78.02, osc_corners
-75.08 to 86.89 mV, idd 0.816 uA). "Model" rows run model/tine_osc.sv in Icarus with parameters
-from the bench's own block simulations of the same corner and sample (doc/model.md); "search"
-rows run the trim engine on the model and take the amplitude at its code on the macro, by the
-short balance deck bench/balance.sp. The CPU column is the bench's time in that run, from the run
-folders' time stamps, with eight runs sharing the cores.
-
-| Row | Bench | Netlist | Limit | Result (worst, where) | Status | Bench CPU |
-|---|---|---|---|---|---|---|
-| amp_trim | trim | search, macro | 68 to 92 mV | 73.38 (tt, Cp 3 pF) to 82.16 mV (ss_cold, Cp 1 pF); no balance at tt, Cp 1 pF | missed, pending | about 230 s a point, 19 points |
-| amp_trim_mc | trim | search, macro | 68 to 92 mV, 10 seeds | 70.27 to 82.45 mV | met | (shared) |
-| amp_untrimmed, amp_untrimmed_mc (stretch) | trim | model | reported | 63.98 (ss_cold, Cp 3 pF) to 97.72 mV (ff_hot, Cp 1 pF); 74.87 to 92.12 mV over seeds | reported | (shared) |
-| trim_duty_mc (own) | trim | macro | 40 to 60 % | 49.99 to 52.65 % | met | (shared) |
-| amp_temp | ampt | search at 27 C, macro at 0 and 70 C | 55 to 110 mV | 72.99 (tt, 0 C) to 78.35 mV (ss_cold, 70 C) | met | about 180 s a point |
-| model_match | modelcmp | model and macro | at most 10 % | 3.01 % (tt) | met | about 130 s a point |
-| agc_loop | agcloop | model | at most 20 % | 0 % | met | about 20 s a point |
-| startup_model (stretch) | startup | model | at most 3 s | 1.294 s (ss_cold, 70 C) | met | about 22 s a point |
-| trim_bench | logic | engine and model, Icarus | 0 | 0 | met | 168 s |
+| trim_bench | logic | engine and model, Icarus | 0 | 0 | met | 145 s |
 | trim_reset | reset | engine, Icarus | 0 | 0 | met | 1 s |
-| flow_violations, flow_slack_slow, flow_slack_fast | flow | engine, OpenROAD, sky130hd | 0; at least 0 ns | 0; 0.649 ns; 0.196 ns | met | 129 s |
+| flow_violations, flow_slack_slow, flow_slack_fast | flow | engine, OpenROAD, sky130hd | 0; at least 0 ns | 0; 0.649 ns; 0.196 ns | met | 126 s |
+| core_rneg | core_rneg | pierce_core alone, extracted | at least 2.4 MOhm | 2.556 MOhm (ff_hot), signoff/pierce_core.toml | met | 1 s |
+| agc_start_current | agc_iout | agc alone, extracted | 0.96 to 1.44 uA | 1.166 (ss_cold) to 1.288 uA (ff_hot), signoff/agc.toml | met | 56 s |
+| dac_keff | dac_keff | trim_dac alone, extracted | within 0.5 % | 0.170 % (ff_hot), signoff/trim_dac.toml | met | 7 s |
 
-Both planted faults of the macro's configuration (clkref_equal_divider, trim_keep_inverted) were
-caught in that run. The third circuit fault, tests/faults/clk_on_drain.patch, wires the squaring
-comparator to XD in place of XG and must fail model_match. It was run on its own and not yet in
-CI: `signoff sim signoff/tine.toml modelcmp --samples 0` with the patch applied gives 15.07 % at
-ff_hot (the model 88.55 mV, the transistors 76.95 mV), 7.53 % at tt and 8.10 % at ss_cold,
-against 1.24 % at ff_hot without it (2026-12-24, on commit ce8093a). The trim figures move from
-run to run by up to 1.5 mV at one seed (70.27 against 71.45 mV at seed 2 in the run of commit
-ac362c7), which was not traced, and the point without a balance moved between runs. The CI run exceeds the 30 minutes and 200 CPU-minutes of
-the plan (ci_cpu_time in signoff/pending).
+All four planted faults of the macro's configuration were caught in that run: the clock
+reference's divider drawn equal (clkref_equal_divider, fails clkref_dc_error), the comparator
+wired to the drain XD in place of the gate (clk_on_drain, fails model_match: 14.7 % at ff_hot,
+where the model stays at 88.5 mV and the transistors fall to 77.2 mV; 6.6 % at tt and 8.6 % at
+ss_cold),
+and the trim search keeping its trial bit on the wrong level of AMP_HI (trim_keep_inverted, fails
+trim_bench). Each cell's configuration catches its own layout fault.
 
-signoff/agc.toml and signoff/pierce_core.toml end in SIGNOFF PASS in the same run; it stopped
-at the macro's two misses that were not listed yet, before signoff/trim_dac.toml. The next run,
-on a clean clone of commit fc86f7a with both listed, ended in SIGNOFF OPEN for the macro and
-SIGNOFF PASS for all three cells (18.3 minutes, 123.4 CPU-minutes); its macro figures differ from
-the table's by up to 0.8 % (reach_low at ff_hot by 0.74 mV, osc_tt 77.88 against 78.06 mV),
-which was not traced.
+At Cp 1 pF the balance deck's figure depends on its history by up to 7 % (79.30 against 73.89 mV
+at tt, code 24), because the gate's DC level still drifts there; doc/failures.md and
+`signoff/pending` (balance_accuracy, xd_dc_settling) give the cases. The amplitude rows also run
+at reltol 1e-4, which reads them 2.5 to 5.4 % below 1e-5 at tt (osc_reltol_error).
 
-The steady benches start at the start law of bench/start.spice. Against the osc bench's balance
-in the same run, the duty bench's amplitude is 1.8 % low at tt and 1.5 % low at ss_cold (Cp 2
-pF), 0.0 % at tt with Cp 3 pF, but 7.5 % high at ff_hot (Cp 2 pF: 93.48 against 86.95 mV). At
-Cp 1 pF it lies 8 % below the balances of the single runs in doc/agc.md (85.1 against 92.5 mV at
-tt, 79.4 against 86.5 mV at ss_cold), so the 5 % of the plan is not met there.
+The steady benches start at the start law of bench/start.spice. Against the long settle deck's
+balance in the CI run of commit 0c06a77, the duty bench's amplitude was 1.8 % low at tt and 1.5 %
+low at ss_cold (Cp 2 pF), 0.0 % at tt with Cp 3 pF, but 7.5 % high at ff_hot (Cp 2 pF: 93.48
+against 86.95 mV). At Cp 1 pF it lies 8 % below the balances of the single runs in doc/agc.md
+(85.1 against 92.5 mV at tt, 79.4 against 86.5 mV at ss_cold), so the 5 % of the plan is not met
+there.
 
 The osc bench finds the amplitude where the motional current's envelope neither grows nor
 decays, in one transient from a predicted start (bench/balance.sp). It first settles the macro
@@ -164,7 +155,9 @@ after six windows. The post interpolates the balance between the latest such pai
 just past the windows (within 5 %) from a line fitted to them. The osc rows start at the start
 law of bench/start.spice; the trim, ampt and modelcmp benches start at the model's amplitude
 and steer by its slope. The earlier deck with 2 ms of settling and three fixed windows stays as
-the settle bench, which `make start-law` fits the law to.
+the settle bench, which `make start-law` fits the law to. tools/extract.tcl writes the extracted
+capacitors in a fixed order, because their order alone moved a balance by up to 0.4 % between
+builds, and by 7 % at one point with Cp 1 pF.
 
 ## Drawn cells
 

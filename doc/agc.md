@@ -78,8 +78,8 @@ r1_dc_error, r1_dc_error_mc, tau_f, reg_startup, and the blocks' own rows agc_st
 dac_keff) are in the README's results table, with the CI run that made them. The macro runs on
 the drawn core, regulator and DAC, extracted.
 
-Gate amplitude at the balance, from single runs of the osc bench with the start set near each
-balance (`signoff sim signoff/tine.toml osc --corner C --at cp=.. --at code=.. --at astart=..`,
+Gate amplitude at the balance, from single runs of the long deck that is now the settle bench
+(then named osc), with the start set near each balance (`signoff sim signoff/tine.toml osc --corner C --at cp=.. --at code=.. --at astart=..`,
 2026-12-24, regulator and DAC extracted; the Cp 1 pF points at code 16 and the code 31 points
 with the merged extraction of tools/extract.tcl):
 

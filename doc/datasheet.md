@@ -92,26 +92,22 @@ netlist it ran on.
 | macro | the whole macro, with the Pierce core, the regulator and the DAC extracted from their layouts and the bias, comparator and detector as schematics (the sign-off labels these rows "schematic", because part of the macro is one) |
 | block | the one block that the row names, as a schematic |
 | block, extracted | the one drawn block alone, extracted from its layout |
-| model | the real-number model (not built yet) |
+| model | the real-number model model/tine_osc.sv in Icarus, with parameters from the bench's own block simulations of the same corner and sample |
 
 The run column names the run that made the figure.
 
 | Run | Command | Commit | Date of the commit |
 |---|---|---|---|
-| CI | `bash .ci/run` on a clean clone, which runs `signoff run` on every configuration in signoff/ at tt, ss_cold and ff_hot | 0c06a77 | 2026-12-24 |
-| CI-dac | the same command, for signoff/trim_dac.toml, which the run of 0c06a77 stopped before | fc86f7a | 2026-12-24 |
+| CI | `bash .ci/run` on a clean clone, which runs `signoff run` on every configuration in signoff/ at tt, ss_cold and ff_hot | 81af704 | 2026-12-24 |
 | sweep | `make rneg-cp` (rneg at tt, ss_cold and ff_hot, Cp 1 to 3 pF in steps of 0.5 pF) | 5194009 | 2026-12-24 |
-| CI-trim | `bash .ci/run` on a clean clone, with the model, the trim engine and their benches | 3b5c027 | 2026-12-24 |
 
-The circuits and the transistor benches of commits 0c06a77, fc86f7a, 5194009 and 3b5c027 are the
-same; the last adds the model, the trim engine and their benches. Its run gave the older rows
-within 0.5 % of the table's figures (osc_tt 78.02 against 78.06 mV).
+The circuits of commits 5194009 and 81af704 are the same.
 
 ### Supply and start-up
 
 | Parameter | Row | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Supply current | idd | steady oscillation, detector off, IBIAS included, Cp 2 pF | | 0.818 | | at most 1.3 | uA | macro | CI |
+| Supply current | idd | steady oscillation, detector off, IBIAS included, Cp 2 pF | | 0.817 | | at most 1.3 | uA | macro | CI |
 | Negative resistance at fs | rneg | start-up bias, code 16, Cp 1 to 3 pF | 1.786 (ff_hot, 1 pF) | 2.344 (2 pF) | 2.474 (ss_cold, 1.5 pF) | at least 1.65 | MOhm | macro | sweep |
 | Negative resistance at code 31 | rneg_code31_cp1 | Cp 1 pF | 2.043 (ff_hot) | 2.350 | 2.426 (ss_cold) | at least 1.65 | MOhm | macro | CI |
 | Negative resistance at code 0 | rneg_code0_cp3 | Cp 3 pF | 1.939 (ff_hot) | 2.167 | 2.208 (ss_cold) | at least 1.65 | MOhm | macro | CI |
@@ -119,44 +115,47 @@ within 0.5 % of the table's figures (osc_tt 78.02 against 78.06 mV).
 | Regulator start from a supply ramp | reg_startup | output current over its operating-point value | 0.967 (ss_cold) | 0.979 | 0.979 (tt) | 0.9 to 1.1 | | macro without the detector | CI |
 | Core negative resistance alone | core_rneg | pierce_core alone at 1 uA, Cp 2 pF | 2.556 (ff_hot) | 2.638 | 2.673 (ss_cold) | at least 2.4 | MOhm | block, extracted | CI |
 | Regulator start-up current alone | agc_start_current | agc alone, quiet gate, code 16, IAGC 5 nA | 1.166 (ss_cold) | 1.230 | 1.288 (ff_hot) | 0.96 to 1.44 | uA | block, extracted | CI |
-| Start-up to 90 % of amplitude | startup_model | 70 °C, code 16, Cp 2 pF, from the noise floor after the supply step | 1.240 (tt) | 1.240 | 1.294 (ss_cold) | at most 3 (stretch) | s | model | CI-trim |
+| Start-up to 90 % of amplitude | startup_model | 70 °C, code 16, Cp 2 pF, from the noise floor after the supply step | 1.240 (tt) | 1.240 | 1.294 (ss_cold) | at most 3 (stretch) | s | model | CI |
 
 ### Amplitude
 
 | Parameter | Row | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Gate amplitude, untrimmed | osc_tt, osc_corners | code 16, Cp 2 pF | 75.10 (ss_cold) | 78.06 | 86.95 (ff_hot) | 55 to 110 | mV | macro | CI |
-| Gate amplitude at the ends of Cp | osc_cp | code 16, tt | 65.64 (3 pF) | | no figure at 1 pF | 55 to 110 | mV | macro | CI |
-| Gate amplitude at code 0 | reach_low | Cp 3 pF, 27 °C at every process and supply corner | 84.99 (ss) | 87.73 | 96.67 (ff) | at least 84 | mV | macro | CI |
-| Gate amplitude at code 31 | reach_high | Cp 1 pF, 27 °C at every process and supply corner | 58.48 (ss) | 62.71 | 67.56 (ff) | at most 76 | mV | macro | CI |
-| Trim DAC ratio error | dac_keff | K_eff against the unit count, codes 0, 16 and 31 | | | 0.170 (ff_hot) | at most 0.5 | % | block, extracted | CI-dac |
-| Gate amplitude after trim | amp_trim | 27 °C, Cp 1 to 3 pF, 8 of 9 points (no balance at tt, 1 pF) | 73.38 (tt, 3 pF) | 73.50 | 82.16 (ss_cold, 1 pF) | 68 to 92 | mV | model search, macro amplitude | CI-trim |
-| Gate amplitude after trim, mismatch | amp_trim_mc | 27 °C, Cp 2 pF, ten seeds | 70.27 (seed 2) | | 82.45 (seed 3) | 68 to 92 | mV | model search, macro amplitude | CI-trim |
-| Untrimmed spread | amp_untrimmed | 27 °C, code 16, Cp 1 to 3 pF | 63.98 (ss_cold, 3 pF) | 80.74 (2 pF) | 97.72 (ff_hot, 1 pF) | reported | mV | model | CI-trim |
-| Untrimmed spread, mismatch | amp_untrimmed_mc | 27 °C, code 16, Cp 2 pF, ten seeds | 74.87 (seed 10) | | 92.12 (seed 2) | reported | mV | model | CI-trim |
-| Gate amplitude over temperature | amp_temp | 0 and 70 °C at the code trimmed at 27 °C, Cp 2 pF | 72.99 (tt, 0 °C) | 72.99 (0 °C), 75.84 (70 °C) | 78.35 (ss_cold, 70 °C) | 55 to 110 | mV | model search, macro amplitude | CI-trim |
-| Model against transistors | model_match | code 16, Cp 2 pF | 1.11 (ss_cold) | 3.01 | 3.01 (tt) | at most 10 | % | model and macro | CI-trim |
-| AGC loop overshoot | agc_loop | 4-LSB trim step at the regulated point, code 16 to 20 | 0 | 0 | 0 | at most 20 | % | model | CI-trim |
-| Lowest drain voltage | xd_valley | Cp 1 to 3 pF | 192.5 (ff_hot, 1 pF) | 318.1 (2 pF) | 403.6 (ss_cold, 3 pF) | at least 100 | mV | macro | CI |
-| Supply minus the drain's peak | xd_headroom | Cp 1 to 3 pF | 114.7 (ss_cold, 1 pF) | 608.5 (2 pF) | 951.7 (ff_hot, 3 pF) | at least 120 | mV | macro | CI |
+| Gate amplitude, untrimmed | osc_tt, osc_corners | code 16, Cp 2 pF | 75.45 (ss_cold) | 77.95 | 87.15 (ff_hot) | 55 to 110 | mV | macro | CI |
+| Gate amplitude at the ends of Cp | osc_cp | code 16, tt | 66.01 (3 pF) | | 84.40 (1 pF) | 55 to 110 | mV | macro | CI |
+| Gate amplitude at code 0 | reach_low | Cp 3 pF, 27 °C at every process and supply corner | 85.33 (ss) | 88.03 | 96.71 (ff) | at least 84 | mV | macro | CI |
+| Gate amplitude at code 31 | reach_high | Cp 1 pF, 27 °C at every process and supply corner | 60.54 (ss) | 63.56 | 71.37 (ff) | at most 76 | mV | macro | CI |
+| Trim DAC ratio error | dac_keff | K_eff against the unit count, codes 0, 16 and 31 | 0.085 (tt) | 0.085 | 0.170 (ff_hot) | at most 0.5 | % | block, extracted | CI |
+| Gate amplitude after trim | amp_trim | 27 °C, Cp 1 to 3 pF | 72.53 (ff_hot, 2 pF) | 72.88 | 82.41 (ss_cold, 1 pF) | 68 to 92 | mV | model search, macro amplitude | CI |
+| Gate amplitude after trim, mismatch | amp_trim_mc | 27 °C, Cp 2 pF, ten seeds | 71.40 (seed 2) | | 82.06 (seed 3) | 68 to 92 | mV | model search, macro amplitude | CI |
+| Untrimmed spread | amp_untrimmed | 27 °C, code 16, Cp 1 to 3 pF | 63.98 (ss_cold, 3 pF) | 80.74 (2 pF) | 97.72 (ff_hot, 1 pF) | reported | mV | model | CI |
+| Untrimmed spread, mismatch | amp_untrimmed_mc | 27 °C, code 16, Cp 2 pF, ten seeds | 74.87 (seed 10) | | 92.12 (seed 2) | reported | mV | model | CI |
+| Gate amplitude over temperature | amp_temp | 0 and 70 °C at the code trimmed at 27 °C, Cp 2 pF | 71.78 (ff_hot, 0 °C) | 72.52 (0 °C), 74.65 (70 °C) | 78.05 (ss_cold, 70 °C) | 55 to 110 | mV | model search, macro amplitude | CI |
+| Model against transistors | model_match | code 16, Cp 2 pF | 0.97 (ss_cold) | 3.23 | 3.23 (tt) | at most 10 | % | model and macro | CI |
+| AGC loop overshoot | agc_loop | 4-LSB trim step at the regulated point, code 16 to 20 | 0 | 0 | 0 | at most 20 | % | model | CI |
+| Lowest drain voltage | xd_valley | Cp 1 to 3 pF | 192.4 (ff_hot, 1 pF) | 318.1 (2 pF) | 403.7 (ss_cold, 3 pF) | at least 100 | mV | macro | CI |
+| Supply minus the drain's peak | xd_headroom | Cp 1 to 3 pF | 114.6 (ss_cold, 1 pF) | 608.8 (2 pF) | 952.1 (ff_hot, 3 pF) | at least 120 | mV | macro | CI |
 
-At tt with Cp 1 pF the osc bench found no balance in the CI run, because its three windows all
-decayed, so osc_cp has no figure there and stands as missed. xd_headroom misses its limit at
-ss_cold with Cp 1 pF, where the drain peaks at 1.51 V.
+xd_headroom misses its limit at ss_cold with Cp 1 pF, where the drain peaks at 1.51 V. The
+drain's DC level still moves when the duty bench records, so the drain figures may change with a
+longer settling. At Cp 1 pF the amplitude found by envelope balance depends on the run's history
+by up to 7 % (79.30 against 73.89 mV at tt and code 24), because the gate's DC level still drifts
+there. Every amplitude is taken at ngspice's reltol of 1e-4, which reads 2.5 to 5.4 % below 1e-5
+at tt.
 
 ### Clock output
 
 | Parameter | Row | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Duty cycle | duty | steady oscillation, Cp 2 pF | 49.98 (ss_cold) | 50.47 | 50.47 (tt) | 40 to 60, stretch 45 to 55 | % | macro | CI |
-| Duty cycle, mismatch | duty_mc | ten seeds at each corner | 46.50 (ss_cold, seed 3) | | 52.98 (tt, seed 1) | 40 to 60, stretch 45 to 55 | % | macro | CI |
-| Duty cycle at the ends of Cp | duty_cp | tt, Cp 1 and 3 pF | 50.24 (3 pF) | | 51.09 (1 pF) | 40 to 60 | % | macro | CI |
+| Duty cycle | duty | steady oscillation, Cp 2 pF | 49.95 (ss_cold) | 50.51 | 50.51 (tt) | 40 to 60, stretch 45 to 55 | % | macro | CI |
+| Duty cycle, mismatch | duty_mc | ten seeds at each corner | 46.82 (ss_cold, seed 3) | | 52.98 (tt, seed 1) | 40 to 60, stretch 45 to 55 | % | macro | CI |
+| Duty cycle at the ends of Cp | duty_cp | tt, Cp 1 and 3 pF | 50.35 (3 pF) | | 51.47 (1 pF) | 40 to 60 | % | macro | CI |
 | Supply pushing | pushing | from .ac at the regulated operating point, VDD to VDD + 50 mV | 0.036 (tt) | 0.036 | 3.31 (ff_hot) | at most 10 | ppm/V | macro | CI |
 | Comparator duty at 55 mV, mismatch | clksq_duty_mc | comparator alone, ten seeds at each corner | 47.89 (ss_cold, seed 2) | | 50.88 (ff_hot, seed 9) | 40 to 60, stretch 45 to 55 | % | block | CI |
 | Rise and fall delay difference | clksq_skew | 55 and 110 mV on the gate | 13.4 (tt, 55 mV) | 29.9 | 43.4 (ss_cold, 110 mV) | at most 150 | ns | block | CI |
 | Kick-back on XG | clksq_kick | 55 and 110 mV on the gate | 0.226 (tt, 55 mV) | 0.446 | 0.457 (ff_hot, 110 mV) | at most 0.5 | mV | block | CI |
 | Comparator supply current | clksq_idd | 80 mV on the gate, CV²f of CLK included | | 0.084 | | at most 0.1 | uA | block | CI |
-| Duty cycle at the trimmed code, mismatch | trim_duty_mc | 27 °C, Cp 2 pF, the seeds of amp_trim_mc | 49.99 (seed 2) | | 52.65 (seed 1) | 40 to 60 | % | macro | CI-trim |
+| Duty cycle at the trimmed code, mismatch | trim_duty_mc | 27 °C, Cp 2 pF, the seeds of amp_trim_mc | 50.00 (seed 2) | | 52.66 (seed 1) | 40 to 60 | % | macro | CI |
 | Clock reference settling after power-up | clkref_powerup | within 1 mV of its final value | 176 (ff_hot) | 287 | 408 (ss_cold) | at most 500 | us | block | CI |
 
 Pushing is taken from .ac, because a transient's trapezoidal steps lower the frequency by more
@@ -181,11 +180,11 @@ clamp and its replica.
 
 | Parameter | Row | Conditions | Limit | Run |
 |---|---|---|---|---|
-| Failed checks of the self-checking testbench | trim_bench | around the model, Icarus, nine parameter sets and flag sources | at most 0 | 0, CI-trim |
-| Unknown outputs after reset | trim_reset | Icarus, CLK stopped | at most 0 | 0, CI-trim |
-| Routing DRC and antenna violations | flow_violations | kit's OpenROAD flow, sky130hd | at most 0 | 0, CI-trim |
-| Worst setup or hold slack, slow corner | flow_slack_slow | 5 % derate | at least 0 ns | 0.649 ns, CI-trim |
-| Worst setup or hold slack, fast corner | flow_slack_fast | 5 % derate | at least 0 ns | 0.196 ns, CI-trim |
+| Failed checks of the self-checking testbench | trim_bench | around the model, Icarus, nine parameter sets and flag sources | at most 0 | 0, CI |
+| Unknown outputs after reset | trim_reset | Icarus, CLK stopped | at most 0 | 0, CI |
+| Routing DRC and antenna violations | flow_violations | kit's OpenROAD flow, sky130hd | at most 0 | 0, CI |
+| Worst setup or hold slack, slow corner | flow_slack_slow | 5 % derate | at least 0 ns | 0.649 ns, CI |
+| Worst setup or hold slack, fast corner | flow_slack_fast | 5 % derate | at least 0 ns | 0.196 ns, CI |
 
 The routed engine holds 39 flip-flops in 2143 um² of cells.
 
@@ -249,7 +248,7 @@ next reset.
 | done = 1, code 31 | AMP_HI was 1 at every code tried, up to code 31, or AMP_HI is stuck high |
 | done = 1, code 0 | AMP_HI was 0 at every code tried, down to code 1, or AMP_HI is stuck low |
 
-At 27 °C code 31 gives at most 67.56 mV with Cp 1 pF and code 0 at least 84.99 mV with Cp 3 pF
+At 27 °C code 31 gives at most 71.37 mV with Cp 1 pF and code 0 at least 85.33 mV with Cp 3 pF
 at every process and supply corner (reach_high, reach_low). A part within Cp 1 to 3 pF should
 therefore end at neither code. When one does, check the part and the tester's VREF, IBIAS and
 PD_EN before you accept the code.
@@ -278,7 +277,7 @@ Each plot is written by `make plots` from the run folder that its make variable 
 | Plot | Data | Command | Run |
 |---|---|---|---|
 | doc/rneg_cp.png | build/rneg-cp/spec/values.csv | `make rneg-cp`, then `make doc/rneg_cp.png` | sweep (commit 5194009, 2026-12-24) |
-| doc/duty.png | build/signoff/tine/spec/values.csv of the CI clone | `make doc/duty.png SIGNOFF_RUN=CLONE/build/signoff/tine` | CI (commit 0c06a77, 2026-12-24) |
+| doc/duty.png | build/signoff/tine/spec/values.csv of the CI clone | `make doc/duty.png SIGNOFF_RUN=CLONE/build/signoff/tine` | CI (commit 81af704, 2026-12-24) |
 | doc/amp_codes.png | build/model/codes.csv (MODEL_RUN) | `make model-params`, `make model-record`, then `make doc/amp_codes.png` | model, parameter sets of commit 3b5c027 |
 | doc/startup.png | build/model/startup.csv (MODEL_RUN) | the same, then `make doc/startup.png` | model, parameter sets of commit 3b5c027 |
 
@@ -305,6 +304,6 @@ point lies within the stretch goal of 45 to 55 %.
 
 The amplitude against code at Cp 1, 2 and 3 pF and the start-up envelope at Cp 2 pF come from the
 real-number model with the parameter sets of tests/cases/model, one for each corner at its own
-temperature. The model lies within 3.1 % of the transistors at code 16 and Cp 2 pF
-(model_match). At Cp 3 pF and low codes it reads up to 6 % high, so a Cp 3 pF part trims
+temperature. The model lies within 3.3 % of the transistors at code 16 and Cp 2 pF
+(model_match, CI). At Cp 3 pF and low codes it reads up to 6 % high, so a Cp 3 pF part trims
 slightly below the model's crossing of the trip amplitude.

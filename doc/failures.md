@@ -805,3 +805,15 @@ the amplitude at Cp 1 pF from 85.13 to 93.56 mV (`signoff sim signoff/tine.toml 
 tt`, 2026-12-24). The gate follows the drain through Rb over milliseconds, so the drain's DC level
 had not settled in either run. The trial was not kept, and the find stands in signoff/pending
 (xd_dc_settling).
+
+## Two balances at Cp 1 pF
+
+At tt with Cp 1 pF and code 24 (the code that the search picks there) the balance deck gave 79.30
+mV on the design machine and 73.89 mV in the CI run of commit 81af704, with only the order of
+the extracted capacitors different. In the CI run its first window grew at +0.04 /s at 79.2 mV,
+the next two decayed at -1.20 and -1.50 /s at 79.5 and 77.4 mV, and the last two crossed zero
+between 74.5 and 72.0 mV. The growth is not monotonic in the amplitude over the 3 ms of the
+deck, because the gate's DC level still drifts through Rb after each move (xd_dc_settling), so
+the window that first reads near zero decides which of the two the deck reports. Both lie inside
+amp_trim's 68 to 92 mV. The find stands in signoff/pending (balance_accuracy); a deck that settles
+the gate's DC level before its windows would be needed to mend it.
