@@ -67,7 +67,9 @@ Every figure below comes from one run of `bash .ci/run` on a clean clone of comm
 system, from `time`). It ended in SIGNOFF OPEN for the macro, whose two misses are listed in
 `signoff/pending`, and in SIGNOFF PASS for agc, pierce_core and trim_dac. The run of commit
 b649989, with the same benches but an extraction whose capacitors came out in another order,
-took 33.5 minutes and 206 CPU-minutes; the cause of that difference was not traced.
+took 33.5 minutes and 206 CPU-minutes; the cause of that difference was not traced. A run of
+commit 325d52b, which changes only documents, gave the same figures in 29.4 minutes and 192.8
+CPU-minutes, so the budget of 30 minutes and 200 CPU-minutes holds with little margin.
 
 Each row is judged at tt, ss_cold and ff_hot unless it names its corners. "Macro" rows run the
 whole macro with the Pierce core extracted by the sign-off and the regulator and the DAC
