@@ -69,8 +69,8 @@ let gap = 2 * period
 let window_length = 0.4m
 let block_length = 4 * period
 let blocks = 10
-let block_levels = vector(10) * 0
-let block_times = vector(10) * 0
+let block_levels = vector(blocks) * 0
+let block_times = vector(blocks) * 0
 let most_windows = 6
 
 * Steering
@@ -83,10 +83,10 @@ let margin = 0.015
 let first_reach = 0.12
 let reach = 0.06
 
-let window_start = vector(6) * 0
-let gates = vector(6) * 0
-let rates = vector(6) * 0
-let levels = vector(6) * 0
+let window_start = vector(most_windows) * 0
+let gates = vector(most_windows) * 0
+let rates = vector(most_windows) * 0
+let levels = vector(most_windows) * 0
 let windows = 0
 let now = 0
 let gate = 0
