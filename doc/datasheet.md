@@ -1,10 +1,10 @@
 # tine_osc datasheet
 
 tine_osc is a hard macro in SKY130 that sustains a 107.87 kHz capacitive MEMS tuning fork. It is
-meant as the always-on wake-up timebase of a power-management chip, and it draws about 0.8 uA
-from a 1.62 to 1.98 V supply over 0 to 70 °C. You connect the resonator between XG and XD, sink
-a bias current from IBIAS and apply the trim reference VREF. The macro then returns a full-swing
-clock on CLK.
+meant as the always-on wake-up timebase of a power-management chip. It runs from a 1.62 to 1.98 V
+supply over 0 to 70 °C. Oscillating at its set amplitude at 1.8 V and 27 °C, it draws less than
+0.82 uA (idd). You connect the resonator between XG and XD, sink a bias current from IBIAS and
+apply the trim reference VREF. The macro then returns a full-swing clock on CLK.
 
 A single nMOS transistor in weak inversion forms a Pierce oscillator with the resonator and two
 on-chip 1 pF MIM load capacitors. A Vittoz amplitude regulator senses the gate swing through a
@@ -107,7 +107,7 @@ The circuits of commits 5194009 and 81af704 are the same.
 
 | Parameter | Row | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Supply current | idd | steady oscillation, detector off, IBIAS included, Cp 2 pF | | 0.817 | | at most 1.3 | uA | macro | CI |
+| Supply current | idd | read 1 to 1.5 ms after the start at the balance amplitude, before the regulator has settled, with the CLK load inverter's current; the steady current is lower; detector off, IBIAS included, Cp 2 pF | | 0.817 | | at most 1.3 | uA | macro | CI |
 | Negative resistance at fs | rneg | start-up bias, code 16, Cp 1 to 3 pF | 1.786 (ff_hot, 1 pF) | 2.344 (2 pF) | 2.474 (ss_cold, 1.5 pF) | at least 1.65 | MOhm | macro | sweep |
 | Negative resistance at code 31 | rneg_code31_cp1 | Cp 1 pF | 2.043 (ff_hot) | 2.350 | 2.426 (ss_cold) | at least 1.65 | MOhm | macro | CI |
 | Negative resistance at code 0 | rneg_code0_cp3 | Cp 3 pF | 1.939 (ff_hot) | 2.167 | 2.208 (ss_cold) | at least 1.65 | MOhm | macro | CI |
@@ -115,7 +115,7 @@ The circuits of commits 5194009 and 81af704 are the same.
 | Regulator start from a supply ramp | reg_startup | output current over its operating-point value | 0.967 (ss_cold) | 0.979 | 0.979 (tt) | 0.9 to 1.1 | | macro without the detector | CI |
 | Core negative resistance alone | core_rneg | pierce_core alone at 1 uA, Cp 2 pF | 2.556 (ff_hot) | 2.638 | 2.673 (ss_cold) | at least 2.4 | MOhm | block, extracted | CI |
 | Regulator start-up current alone | agc_start_current | agc alone, quiet gate, code 16, IAGC 5 nA | 1.166 (ss_cold) | 1.230 | 1.288 (ff_hot) | 0.96 to 1.44 | uA | block, extracted | CI |
-| Start-up to 90 % of amplitude | startup_model | 70 °C, code 16, Cp 2 pF, from the noise floor after the supply step | 1.240 (tt) | 1.240 | 1.294 (ss_cold) | at most 3 (stretch) | s | model | CI |
+| Start-up to 90 % of amplitude | startup_model | 70 °C, code 16, Cp 2 pF, from the noise floor after the supply step; the gate's bias settling after the ramp is left out | 1.240 (tt) | 1.240 | 1.294 (ss_cold) | at most 3 (stretch) | s | model | CI |
 
 ### Amplitude
 
@@ -210,7 +210,9 @@ with no clock. Release rst_n once the supply is stable.
 The oscillator starts by itself at code 16, and its envelope grows with a time constant of the
 order of 100 ms. Wait until CLK runs at 107.87 kHz before you raise start, because the engine
 runs on CLK. The time from the supply step to 90 % of the steady amplitude is 1.24 to 1.29 s at
-70 °C on the model (startup_model). You can also tie start high at power-up: the engine counts
+70 °C on the model (startup_model). The model starts the envelope at the supply step. On
+transistors the gate's DC level first settles through Rb, and the envelope can't grow until it
+has, so a part starts later than this. You can also tie start high at power-up: the engine counts
 its first wait in CLK cycles, which begin once the gate reaches about 2 mV, and the wait covers
 the rest of the start-up.
 
